@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Whole-circuit bench: trim at 25 C, then restore the code at the corner's temperature.
+
+Icarus's engine runs once a process, so each phase is its own ngspice run: the
+trim deck (benches/trim.sp) at 25 C, then benches/system.sp at the corner's
+temperature with the code loaded through code_in and code_load.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"(?im)^(error|.*\bfatal\b|.*simulation interrupted|.*timestep too small|.*can not be reused)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def prepare(deck, header, netlist, temp=None, params=None):
+    """The deck as ngspice runs it here: the kit's header and the cells' netlist
+    included, project paths made whole, and the corner's parameters last."""
+    lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
+    out = [lines[0], f'.include "{netlist}"']
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
+        if match and not os.path.isabs(match[1]):
+            line = f'.include "{(deck.parent / match[1]).resolve()}"'
+        if line.strip().lower() == ".control" and temp is not None:
+            out += [line, f"option temp={temp}"]
+            continue
+        if line.strip().lower() == ".end":
+            break
+        out.append(line)
+    control = out.index(next(line for line in out if line.strip().lower() == ".control")) if any(
+        line.strip().lower() == ".control" for line in out) else len(out)
+    tail = [f'.include "{header}"'] + [f".param {name}={value}" for name, value in (params or {}).items()]
+    # ngspice can lose one of the last parameters defined twice; spare names absorb it
+    tail.append(".param " + " ".join(f"spare{n}=0" for n in range(20)))
+    return "\n".join(out[:control] + tail + out[control:] + [".end", ""])
+
+
+def values(text):
+    """Every 'name = number' line, in order, as (name, value)."""
+    found = []
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found.append((match[1].lower(), float(match[2])))
+    return found
+
+
+def one(found, name, phase):
+    picked = [value for key, value in found if key == name]
+    if len(picked) != 1:
+        raise BenchError(f"{phase}: expected one '{name} = number', found {len(picked)}")
+    return picked[0]
+
+
+def run(text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        first = ERROR.search(log)
+        raise BenchError(f"{name}: ngspice failed ({first[0] if first else 'exit ' + str(done.returncode)}); see {folder / name}.log")
+    return values(log)
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"signoff's environment lacks {error}") from None
+
+    # TRIM AT 25 C
+    trim = run(prepare(ROOT / "benches/trim.sp", header, netlist, temp=25), folder, "trim25")
+    code = one(trim, "code", "trim")
+    fail = one(trim, "trim_fail", "trim")
+    if code != int(code) or not 0 <= code <= 15:
+        raise BenchError(f"trim: code {code} is not a 4-bit code")
+
+    # USE AT THE CORNER'S TEMPERATURE
+    use = run(prepare(ROOT / "benches/system.sp", header, netlist, params={"code_fused": int(code)}),
+              folder, "use")
+    used = one(use, "code_used", "use")
+    losses = [value for key, value in use if key == "loss_db"]
+    if len(losses) != 2:
+        raise BenchError(f"use: expected two loss_db figures (TX and RX mode), found {len(losses)}")
+    if used != code:
+        raise BenchError(f"use: the circuit runs at code {used:g}, not the fused {code:g}")
+
+    print(f"code = {int(code)}")
+    print(f"trim_fail = {int(fail)}")
+    for loss in losses:
+        print(f"loss_db = {loss:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"system bench: {error}", file=sys.stderr)
+        sys.exit(1)
