@@ -9,7 +9,7 @@ vbat vbat 0 {vdd}
 vdig vdig 0 {vdig}
 vref vref_s 0 1.2
 rref vref_s vref 1k
-ibias ibias 0 1u
+ibias 0 ibias 1u
 ribias ibias 0 10meg
 
 * CONTROL PINS (through a standard cell's output resistance)

@@ -1,0 +1,43 @@
+# Production trim of siatra
+
+The trim sets the on-gate voltage VG_ON so that the replica arm reads its target
+resistance at 25 C. The search runs on chip (siatra_trim) against the comparator;
+the tester only powers the part, forces the replica current and reads the result.
+
+The chip's own bandgap and bias block supply VREF and IBIAS during the trim, exactly
+as in operation. The search then absorbs the bandgap's untrimmed error along with the
+process: a part whose VREF is 3% low lands one code higher and runs at the same
+VG_ON in the field. A trim made with a tester's 1.200 V would leave that error in
+place, about one code (6% of R_on) at the fast corner.
+
+## Pins
+
+| pin | during the trim | in operation |
+|---|---|---|
+| VBAT | tester supply, 3.3 V | battery rail, 2.5 to 3.6 V |
+| VDIG | tester supply, 1.8 V | 1.8 V rail |
+| VREF, IBIAS | from the chip's bandgap and bias block (never from the tester) | the same |
+| IREP | tester current source, the value on the test program (1.60 mA), compliance 1 V | open |
+| VTRIM | tester voltage, 250 mV | open |
+| TXEN | 1 | mode control |
+| rst_n, trim_start | tester | chip controller |
+| code_in[3:0], code_load | 0 | the fused code, loaded once after power-up |
+| code_out[3:0], trim_done, trim_fail | read by the tester | code_out is the code in use |
+| clk | 1 MHz | 1 MHz |
+
+## Steps
+
+1. Hold the part at 25 C.
+2. Apply VBAT and VDIG, then enable the chip's bandgap and bias block; wait 20 us.
+3. Release rst_n. The code is 8.
+4. Apply VTRIM, then IREP (at most 1 V compliance). Never apply IREP to an unpowered
+   part; the on-chip clamp holds V_REP near one diode drop but is not meant to carry
+   the tester's current for long.
+5. Pulse trim_start for one clock.
+6. Wait for trim_done (about 25 clocks), then read code_out and trim_fail.
+7. Remove IREP, then VTRIM.
+8. A part with trim_fail = 1 ended against a stop (code 0 or 15, or IREP absent) and
+   is rejected. Otherwise fuse code_out.
+
+In the field the controller loads the fused code through code_in and code_load after
+every power-up.
