@@ -1,0 +1,204 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "compression_post.py"
+spec = importlib.util.spec_from_file_location("compression_post", SCRIPT)
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+F0 = 2e9
+LEVELS = [-5, -2, 0, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16]
+GAIN_DB = -1.2
+P1DB_TRUE = 11.3
+HD2_TRUE = -60.0
+
+
+def compression_db(pin):
+    """Gain compression that grows with input power, exactly 1 dB at P1DB_TRUE."""
+    return 10 ** ((pin - P1DB_TRUE) / 10)
+
+
+def window(periods=4, points=40):
+    step = 1 / F0 / points
+    return 1e-6 + step * np.arange(periods * points)
+
+
+def write_level(folder, index, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[n] for n in names])
+    with open(folder / f"compression_level_{index}.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0)):
+    t = window()
+    w = 2 * math.pi * F0
+    for index, pin in enumerate(LEVELS):
+        source_peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+        pout = pin + GAIN_DB - compression_db(pin)
+        ant_peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
+        h2 = ant_peak * 10 ** (HD2_TRUE / 20)
+        ant = ant_peak * np.sin(w * t) + h2 * np.sin(2 * w * t)
+        columns = {"time": t, "ant": ant, "amp": np.full_like(t, source_peak),
+                   "tx": 1.1 * ant, "rx": 0.02 * ant, "vbat": np.full_like(t, 3.3)}
+        # off series stack: four equal shares, gates at each device's midpoint
+        for k in range(1, 4):
+            columns[f"rs_n{k}"] = ant * (1 - k / 4)
+            columns[f"ts_n{k}"] = 1.1 * ant * (1 - k / 4)
+        for k in range(1, 5):
+            columns[f"rs_g{k}"] = ant * (1 - (k - 0.5) / 4)
+            columns[f"ts_g{k}"] = 1.1 * ant * (1 - (k - 0.5) / 4)
+        # device 1 of the RX stack and device 4 take extra swing, scaled by the case
+        columns["rs_n1"] = ant * (1 - 0.25 * stress_scale[0])
+        columns["rs_n3"] = ant * 0.25 * stress_scale[1]
+        for k in range(1, 4):
+            columns[f"eg_{k}"] = -ant * k / 4
+            columns[f"ev_{k}"] = ant + (3.3 - ant) * k / 4
+        for k in range(1, 5):
+            columns[f"ig_{k}"] = 1e-4 * np.cos(w * t)
+            columns[f"iv_{k}"] = 1e-4 * np.cos(w * t)
+        columns["ig_4"] = columns["ig_4"] + 2e-6 * esd_scale[0]
+        columns["iv_1"] = columns["iv_1"] - 2e-6 * esd_scale[1]
+        write_level(folder, index, columns)
+
+
+# KNOWN ANSWERS
+
+def test_p1db_of_a_known_curve(tmp_path):
+    synthetic_run(tmp_path)
+    figures, pin, pout, reached = post.measure(str(tmp_path))
+    assert reached
+    assert figures["p1db_dbm"] == pytest.approx(P1DB_TRUE, abs=0.25)
+    assert figures["gain_ss_db"] == pytest.approx(abs(GAIN_DB), abs=0.1)
+    assert pin[0] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_hd2_of_a_known_tone(tmp_path):
+    synthetic_run(tmp_path)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["hd2_dbc"] == pytest.approx(HD2_TRUE, abs=0.1)
+
+
+def test_p1db_fit_alone():
+    pin = np.array(LEVELS, float)
+    pout = pin + GAIN_DB - compression_db(pin)
+    point, gain, top, reached = post.p1db(pin, pout)
+    assert reached and point == pytest.approx(P1DB_TRUE, abs=0.25)
+    assert gain == pytest.approx(GAIN_DB, abs=0.1)
+
+
+def test_p1db_not_reached_is_flagged():
+    pin = np.array(LEVELS, float)
+    point, _, top, reached = post.p1db(pin, pin - 1.0)
+    assert not reached and point == 16 and top == pytest.approx(0.0)
+
+
+def test_capacitive_sine_gives_no_conduction():
+    t = window()
+    current = 1e-3 * np.cos(2 * math.pi * F0 * t)
+    assert abs(post.mean_over_periods(t, current, F0)) < 1e-12
+
+
+def test_half_wave_pulse_mean():
+    t = window(points=400)
+    current = 1e-3 * np.maximum(np.sin(2 * math.pi * F0 * t), 0)
+    assert post.mean_over_periods(t, current, F0) == pytest.approx(1e-3 / math.pi, rel=0.01)
+
+
+def test_dft_bin_amplitude_and_sign():
+    t = window()
+    x = 0.3 * np.sin(2 * math.pi * F0 * t) + 0.1 * np.sin(4 * math.pi * F0 * t)
+    assert abs(post.dft_bin(t, x, F0)) == pytest.approx(0.3, rel=1e-6)
+    assert abs(post.dft_bin(t, x, 2 * F0)) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_available_power_of_a_source():
+    # 2 V peak open circuit behind 50 ohm: 1 V peak into a matched load, 10 mW
+    assert post.available_dbm(2.0) == pytest.approx(10.0, abs=1e-6)
+
+
+# WORST OF SEVERAL, BOTH ORDERS
+
+def test_worst_both_orders():
+    assert post.worst({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert post.worst({"a": 2.0, "b": 1.0}) == ("a", 2.0)
+
+
+@pytest.mark.parametrize("scale, device", [((1.6, 1.0), "rx_series_m1"), ((1.0, 1.6), "rx_series_m4")])
+def test_off_device_worst_both_orders(tmp_path, scale, device):
+    synthetic_run(tmp_path, stress_scale=scale)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["vds_off_max_v"] == pytest.approx(figures[f"vds_{device}_v"])
+    assert figures["vds_off_max_v"] > 1.2 * figures["vds_tx_shunt_m2_v"]
+
+
+@pytest.mark.parametrize("scale, expected", [((1.0, 3.0), 6.0), ((3.0, 1.0), 6.0), ((0.5, 2.0), 4.0)])
+def test_esd_worst_both_orders(tmp_path, scale, expected):
+    synthetic_run(tmp_path, esd_scale=scale)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["esd_cond_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path / "absent"))
+
+
+def test_garbled_row_fails(tmp_path):
+    synthetic_run(tmp_path)
+    path = tmp_path / "compression_level_3.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    synthetic_run(tmp_path)
+    path = tmp_path / "compression_level_10.dat"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    drop = lines[0].index("ig_2")
+    path.write_text("\n".join(" ".join(x for i, x in enumerate(row) if i != drop) for row in lines) + "\n")
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path))
+
+
+def test_partial_period_fails():
+    t = window()[:-7]
+    with pytest.raises(post.DataError):
+        post.mean_over_periods(t, np.ones_like(t), F0)
+
+
+def test_missing_level_fails(tmp_path):
+    synthetic_run(tmp_path)
+    (tmp_path / "compression_level_4.dat").unlink()
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path))
+
+
+def test_script_exits_non_zero_on_empty_folder(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "p1db_dbm" not in result.stdout
+
+
+def test_script_prints_figures(tmp_path):
+    synthetic_run(tmp_path)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "p1db_dbm = " in result.stdout and "esd_cond_ua = " in result.stdout

@@ -17,7 +17,7 @@ place, about one code (6% of R_on) at the fast corner.
 | VBAT | tester supply, 3.3 V | battery rail, 2.5 to 3.6 V |
 | VDIG | tester supply, 1.8 V | 1.8 V rail |
 | VREF, IBIAS | from the chip's bandgap and bias block (never from the tester) | the same |
-| IREP | tester current source, the value on the test program (1.60 mA), compliance 1 V | open |
+| IREP | tester current source, the value on the test program (1.424 mA), compliance 1 V | open |
 | VTRIM | tester voltage, 250 mV | open |
 | TXEN | 1 | mode control |
 | rst_n, trim_start | tester | chip controller |
