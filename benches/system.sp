@@ -24,12 +24,11 @@ vtxen txen_src 0 pwl(0 0 2u {vdig} 9u {vdig} 9.001u 0)
 rtxen txen_src TXEN 1k
 
 * 50 OHM PORTS
-* Two 2 GHz windows of 40 periods each, -10 dBm available: a tone that starts
-* at the window's start and a copy in antiphase that starts 40 periods later.
-vrf1 ant_a ant_b sin(0 0.2 2e9 8u)
-vrf2 ant_b rf_mid sin(0 -0.2 2e9 8.02u)
-vrf3 rf_mid rf_low sin(0 0.2 2e9 12u)
-vrf4 rf_low 0 sin(0 -0.2 2e9 12.02u)
+* Two 2 GHz windows of 40 periods each, -10 dBm available (0.2 V peak open
+* circuit). The window's corners are breakpoints, so the step shrinks to follow
+* the tone inside each window and stays long outside.
+vwin win 0 pwl(0 0 8u 0 8.001u 1 8.02u 1 8.021u 0 12u 0 12.001u 1 12.02u 1 12.021u 0)
+brf ant_a 0 v = 0.2 * v(win) * sin(2 * 3.14159265 * 2e9 * time)
 rant ant_a ANT 50
 xlm ANT 0 lmatch
 rtx TX 0 50
@@ -78,7 +77,7 @@ meas tran b2 find v(CODE2) at=7.9u
 meas tran b1 find v(CODE1) at=7.9u
 meas tran b0 find v(CODE0) at=7.9u
 meas tran vg_on find v(xtop.vg) at=7.9u
-let code_used = 8*(b3 > 0.9) + 4*(b2 > 0.9) + 2*(b1 > 0.9) + (b0 > 0.9)
+let code_used = 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 echo "code_used = $&code_used"
 
 * LOSS ON THE SELECTED PATH

@@ -29,7 +29,7 @@ foreach weight 8 4 2 1
   alter vcode2 dc = bit2
   alter vcode3 dc = bit3
   op
-  if v(comp) > $vhigh / 2
+  if v(comp) gt $vhigh / 2
     set code = $trial
   end
 end
@@ -44,7 +44,7 @@ alter vcode1 dc = bit1
 alter vcode2 dc = bit2
 alter vcode3 dc = bit3
 op
-let comp_last = v(comp) > $vhigh / 2
+let comp_last = v(comp) gt $vhigh / 2
 let fail = ($code = 15 and comp_last) or ($code = 0 and not comp_last)
 set trim_fail = "$&fail"
 

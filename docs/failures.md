@@ -19,3 +19,48 @@ already run and can not be reused": Icarus's engine is process-global. The syste
 bench (trim at 25 C, then use at the corner's temperature) is therefore a command
 bench, benches/system.py, that runs the trim deck and the use deck as two ngspice
 processes and passes the code from the first to the second through code_in.
+
+## Every transient through the core stalled on the deep n-well junctions
+The trim deck stopped at 94 ns with "timestep too small" on a node of the ground ESD
+string, and the compression sweep stopped at its first level. Removing the kit's
+pw2dn junction diodes let the same runs finish, and an esd_gnd run alone with a VBAT
+ramp showed the same stop. The kit's parasitic diode cards (pw2dn, ps2dn) write the
+series resistance as 900e-12 while the instance areas are in um2, so ngspice builds an
+internal node behind about 1e-11 ohm. That node stalls the step control and, where
+the run survives, costs about 70 Newton iterations a time point. The cells now draw
+these junctions with spice/dnw_junctions.spice, the kit's cards with the kit's corner
+parameters less the series resistance. The trim deck at tt then ran in 9 s, against
+more than 500 s without an end before.
+
+## The plain well diodes gave microamp errors at DC
+The plain pd2nw and pw2nd diode cards carry the same series-resistance slip, which
+gave wrong DC voltages on the ESD string's inner nodes. The strings use the kit's
+_esd variants of those diodes, whose cards take the series resistance as zero and put
+1.1 ohm outside.
+
+## The ESD strings had no operating point
+The inner nodes of a string of reverse-biased diodes have no DC path, and the
+operating point failed. A 200 kohm res_high_po across each diode sets the nodes; the
+ground string's resistors draw nothing from VBAT, the VBAT string's about 3.8 uA.
+
+## The replica clamp let V_REP rise to 2.2 V unpowered
+A 2 um diode-connected clamp carried the tester's 1.42 mA only at 2.2 V with VBAT
+off, past the nfet_01v8 rating. The clamp is 40 um wide, and V_REP stays at 0.87 V.
+
+## The comparator was slow behind its own second stage
+A W 20 L 20 second-stage device put about 1.2 pF on the first stage's output, and a
+5 mV overdrive took 3.4 us, close to the 4 us a bit. W 2 L 2, at the load's current
+density, gives 0.4 us.
+
+## The comparator's load length was past the model's range
+A load mirror at L 30 is outside the nfet_g5v0d10v5 model's 20 um maximum, and
+ngspice stopped with "incomplete or empty netlist". The load is L 20.
+
+## The comparator's offset was near its limit
+A W 60 input pair over a W 10 L 10 load gave sigma 0.97 mV (3 sigma 2.9 mV against
+3 mV). A W 100 L 10 pair over a W 10 L 20 load gives sigma 0.70 mV over 100 fixed
+seeds (3 sigma 2.1 mV).
+
+## Control-language pitfalls in the trim decks
+In .control, {vdig/2} is not evaluated and ">" redirects output. The decks take such
+values from .csparam and compare with "gt".
