@@ -64,3 +64,11 @@ seeds (3 sigma 2.1 mV).
 ## Control-language pitfalls in the trim decks
 In .control, {vdig/2} is not evaluated and ">" redirects output. The decks take such
 values from .csparam and compare with "gt".
+
+## The system bench's first tone never reached the ports
+The first use deck at tt read 143 dB of loss on the TX path. Its 2 GHz windows were
+delayed sine sources, which set no breakpoints, so the solver kept its 5 ns step,
+a whole number of periods, and sampled the tone at its zero crossings. The tone is
+now a behavioural source gated by a PWL window, whose corners are breakpoints; the
+step then follows the tone inside each window. The TX and RX losses read 0.79 dB,
+as the rf bench's AC figure at the same code does.
