@@ -24,13 +24,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $code = 15
     echo "ron_code15_ohm = $&ron"
   end
-  if $land < 0
-    if ron <= 7.5
+  if $land lt 0
+    if ron le 7.5
       set land = $code
     end
   end
 end
-if $land < 0
+if $land lt 0
   echo "arm stays above 7.5 ohm at code 15"
   set land = 16
 end

@@ -65,14 +65,14 @@ save v(ant) v(amp) v(tx) v(rx) v(vbat)
 + v(xdut.xcore.xtx_shunt.g1) v(xdut.xcore.xtx_shunt.g2) v(xdut.xcore.xtx_shunt.g3) v(xdut.xcore.xtx_shunt.g4)
 + v(xdut.xcore.xesd_gnd.e1) v(xdut.xcore.xesd_gnd.e2) v(xdut.xcore.xesd_gnd.e3)
 + v(xdut.xcore.xesd_vbat.f1) v(xdut.xcore.xesd_vbat.f2) v(xdut.xcore.xesd_vbat.f3)
-+ @r.xdut.xcore.xesd_gnd.xd1.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-+ @r.xdut.xcore.xesd_gnd.xd2.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-+ @r.xdut.xcore.xesd_gnd.xd3.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-+ @r.xdut.xcore.xesd_gnd.xd4.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-+ @r.xdut.xcore.xesd_vbat.xd1.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-+ @r.xdut.xcore.xesd_vbat.xd2.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-+ @r.xdut.xcore.xesd_vbat.xd3.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-+ @r.xdut.xcore.xesd_vbat.xd4.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
++ @d.xdut.xcore.xesd_gnd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id]
++ @d.xdut.xcore.xesd_gnd.xd2.dsky130_fd_pr__diode_pw2nd_05v5[id]
++ @d.xdut.xcore.xesd_gnd.xd3.dsky130_fd_pr__diode_pw2nd_05v5[id]
++ @d.xdut.xcore.xesd_gnd.xd4.dsky130_fd_pr__diode_pw2nd_05v5[id]
++ @d.xdut.xcore.xesd_vbat.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
++ @d.xdut.xcore.xesd_vbat.xd2.dsky130_fd_pr__diode_pd2nw_05v5[id]
++ @d.xdut.xcore.xesd_vbat.xd3.dsky130_fd_pr__diode_pd2nw_05v5[id]
++ @d.xdut.xcore.xesd_vbat.xd4.dsky130_fd_pr__diode_pd2nw_05v5[id]
 
 * POWER SWEEP
 * 40 points a period, so that each window holds whole periods.
@@ -104,14 +104,14 @@ let eg_3 = v(xdut.xcore.xesd_gnd.e3)
 let ev_1 = v(xdut.xcore.xesd_vbat.f1)
 let ev_2 = v(xdut.xcore.xesd_vbat.f2)
 let ev_3 = v(xdut.xcore.xesd_vbat.f3)
-let ig_1 = @r.xdut.xcore.xesd_gnd.xd1.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-let ig_2 = @r.xdut.xcore.xesd_gnd.xd2.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-let ig_3 = @r.xdut.xcore.xesd_gnd.xd3.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-let ig_4 = @r.xdut.xcore.xesd_gnd.xd4.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-let iv_1 = @r.xdut.xcore.xesd_vbat.xd1.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-let iv_2 = @r.xdut.xcore.xesd_vbat.xd2.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-let iv_3 = @r.xdut.xcore.xesd_vbat.xd3.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-let iv_4 = @r.xdut.xcore.xesd_vbat.xd4.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
+let ig_1 = @d.xdut.xcore.xesd_gnd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let ig_2 = @d.xdut.xcore.xesd_gnd.xd2.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let ig_3 = @d.xdut.xcore.xesd_gnd.xd3.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let ig_4 = @d.xdut.xcore.xesd_gnd.xd4.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let iv_1 = @d.xdut.xcore.xesd_vbat.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
+let iv_2 = @d.xdut.xcore.xesd_vbat.xd2.dsky130_fd_pr__diode_pd2nw_05v5[id]
+let iv_3 = @d.xdut.xcore.xesd_vbat.xd3.dsky130_fd_pr__diode_pd2nw_05v5[id]
+let iv_4 = @d.xdut.xcore.xesd_vbat.xd4.dsky130_fd_pr__diode_pd2nw_05v5[id]
 
 * LEVEL WINDOWS
 * The last four periods of each level, one file a level.

@@ -49,9 +49,10 @@ let fail = ($code = 15 and comp_last) or ($code = 0 and not comp_last)
 set trim_fail = "$&fail"
 
 * RELEASE THE TESTER
+* An open VTRIM pin is left with 10 Mohm of leakage to the tester's 0 V.
 alter iirep dc = 0
 alter vvtrim dc = 0
-alter rvtrim r = 1e9
+alter rvtrim r = 10meg
 alter vtrimen dc = 0
 option temp=$tcorner
 echo "code = $code"

@@ -54,9 +54,9 @@ foreach d3 0 $vdig_s
         op
         let vg = v(xdut.vg)
         echo "vg_code{$code}_v = $&vg"
-        if $code > 0
+        if $code gt 0
           let err = abs(vg - $vprev - 0.04)*1000
-          if err > $worst
+          if err gt $worst
             set worst = "$&err"
           end
         end

@@ -1,0 +1,67 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before design by reading and hand calculation. Each case
+below failed the plan as first written; the fix was made in the plan or the design,
+and no limit was eased. The results of the tests named here are in docs/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1: 4 x 400 um series devices reach 8.3 ohm at ss, code 15, above the 7.5 ohm target
+     - high
+     - 480 um devices, landing near code 8 (tt), 13 (ss), 3 (ff)
+     - bench arm; rows arm_codes_below, arm_codes_above
+   * - DR-2: feed-forward capacitors to one gate node turn the end devices on at 1 V peak
+     - high
+     - one R_G a gate from a low-impedance line; MIMs across the stack, graded from the swinging end
+     - compression: vds_off_max_v, vgs_off_max_v
+   * - DR-3: gain 1.5 puts the buffer input above 1.0 V, starving the PMOS tail at ss_cold
+     - high
+     - gain 2, taps 30 to 45 of 60 (0.6 to 0.9 V), transmission gates, pair n-well at source
+     - bench vg_code at ss_cold; buffer_loop
+   * - DR-4: replica bodies at VSS read 10 to 29% above the arm
+     - high
+     - replica bodies at their own sources, IREP from the replica at the arm's 7.5 ohm point, extracted-style nrd/nrs
+     - trim: arm_ron_ohm at tt, ss_cold, ff_hot
+   * - DR-5: IREP open or a part out of range ends the search at a stop with trim_done; no code output
+     - high
+     - code_out for the fuse, trim_fail from a last compare, full code step budgeted
+     - tests/test_trim_logic.py; bench trim_open
+   * - DR-6: IREP forced before the supplies drives V_REP to the tester's compliance
+     - medium
+     - diode-connected clamp at V_REP, series res_high_po to the comparator, written power order
+     - bench irep_first; docs/trim_procedure.md
+   * - DR-7: turn-off through R_G is slower than turn-on, so both series arms conduct for 15 to 20 ns
+     - medium
+     - cross-coupled NOR non-overlap with at least 60 ns of RC delay
+     - mode_change: t_overlap_ns, rx_leak_dbc
+   * - DR-8: the system bench trimmed at the corner's temperature and never ran code_load
+     - medium
+     - trim at 25 C, then restore the code through code_in and code_load at the corner
+     - bench system; rf prints the same code
+   * - DR-9: the ESD figure counted capacitive current; the diode at ANT takes two thirds of the swing
+     - medium
+     - conduction current as the mean over whole periods; graded diode areas
+     - compression: esd_cond_ua; tests/test_compression_post.py
+   * - DR-10: the shunt's budget line said 15 ohm against 24 to 30 ohm
+     - low
+     - budget line at most 32 ohm at 105 C
+     - rf: rx_shunt_ron_ohm beside iso_db at ss_hot
+   * - DR-11: 30 kohm gate resistors cost 0.07 to 0.09 dB against a 0.05 dB share
+     - low
+     - R_G about 50 kohm, R_B about 200 kohm
+     - a recorded rf run with the resistors times 100 (not run yet, listed as pending)
+   * - The insertion-loss row can pass on an extraction without wire and via resistance: 0.6 ohm at each of eight terminals adds about 0.37 dB at ss_hot that no check sees
+     - high
+     - the core layout's extraction must carry wire and via resistance, and its check must fail when the ANT-to-TX path holds none
+     - not built: the rule is part of the core layout's pending item
+   * - A trim with the tester's VREF leaves the bandgap's error untrimmed: 3% low VREF is one code, about 6% of R_on, at a fast part
+     - medium
+     - the chip's own bandgap and bias block supply VREF and IBIAS during the trim
+     - docs/trim_procedure.md; every bench trims and operates from the same VREF source, as the procedure now makes true

@@ -72,3 +72,40 @@ a whole number of periods, and sampled the tone at its zero crossings. The tone 
 now a behavioural source gated by a PWL window, whose corners are breakpoints; the
 step then follows the tone inside each window. The TX and RX losses read 0.79 dB,
 as the rf bench's AC figure at the same code does.
+
+## The ESD diodes' own series resistors stalled the RF transients
+With the kit's _esd diode variants, each string diode sits behind 1.1 ohm in front of
+a few fF. Trapezoidal integration rang on that node at 2 GHz and the step collapsed
+within 2 ns; Gear integration ran the strings alone. The strings now use the plain
+n+/p-well and p+/n-well diodes with their series resistance set to zero (the kit's
+rs_int parameter, which the _esd variants set the same way), and every deck runs with
+Gear integration (signoff/siatra.toml, [spice] options).
+
+## The compression sweep still stops near 0 dBm (open)
+The TX-mode power sweep stops with "timestep too small" 450.9 ns into the run, in the
+third level (about 0 dBm available), under Gear, Gear of order 1, trapezoidal
+integration and tighter tolerances alike. Runs to 800 ns with one element removed
+at a time show that the ground string's diode at ANT (n+ to ANT, 45 um2) is the one
+that makes it stop: without it the run finishes; without any other string element it
+stops at the next level instead. The forward bias that the swing puts on that diode
+at that level is near 0.1 V, where the junction's sidewall capacitance, with the
+card's php of 0.2 V, changes to its forward-bias form; that is the likely cause, not
+yet shown. input_p1db stays in signoff/pending until the sweep runs.
+
+## The first buffer loop had 42 to 44 degrees of phase margin
+The C_DEC pole sat near the loop's unity-gain frequency. Rz of about 28 kohm puts the
+compensation zero on that pole, with Cc at 7.2 pF; the margin is 71.5 deg or more
+at every corner, load and code.
+
+## The buffer's loop was broken on the wrong side of its gain resistor
+xschem writes res_high_po as (M, P, B), and the model's head resistance sits at the M
+pin, so the first break landed on the feedback side. R1 and R2 are turned with their
+heads up, R1's head at VOUT, and the bench opens the loop there.
+
+## The DAC tap settling was read too early
+A cross=last measure missed an overshoot that decays from above. The bench now takes
+the last time outside a 1 mV band.
+
+## The mode-change bench ran past its time limit
+2.5 us windows a edge with the real cells ran over signoff's 30 minutes; 1.2 us
+windows hold the 0.2 us settling with room and run in about 2 minutes.

@@ -1,0 +1,22 @@
+# Design review: findings and what shows them
+
+The plan was reviewed before design (DR-1 to DR-11); the table below is the project's
+own record of each finding, the test or run that shows it in this tree, and the result
+seen. All figures are from the schematic (xschem netlists with estimated wire loads),
+from `signoff sim signoff/siatra.toml BENCH --corner CORNER` runs on the tree of this
+commit, unless the line says otherwise. The CI run (`signoff run signoff/siatra.toml`)
+repeats every bench that a row names.
+
+| finding | what shows it | result |
+|---|---|---|
+| DR-1 series arm could not reach its target at ss | bench arm at 25 C, tt, ss_cold, ff_hot; rows arm_codes_below and arm_codes_above | lands at code 8 (tt), 12 (ss), 4 (ff); R_on 10.9 to 6.3 ohm over codes 0 to 15 at tt; 3 codes to spare above at ss, 4 below at ff |
+| DR-2 shared gate node turns the off stack on | compression bench prints each off device's peak Vds and Vgs at +10 dBm (vds_off_max_v, vgs_off_max_v) | see the compression row of the README; per-device R_G and graded feed-forward MIMs, no shared gate node |
+| DR-3 buffer input headroom at ss_cold | bench vg_code (VG_ON against code, tail Vds, worst step error); buffer_loop at codes 0 and 15 | tt: 1.198 to 1.798 V, step error 0.06 mV, tail Vds 1.33 V; ss_cold: tail Vds 0.38 V at code 15, step error 0.06 mV; phase margin at least 78.7 deg at tt |
+| DR-4 replica does not track the arm | trim bench prints the arm's own R_on at the landed code (arm_ron_ohm, arm_err_pct) | tt code 7, arm 7.72 ohm (+2.9%); ss_cold code 10, 7.78 ohm (+3.8%); ff_hot code 4, 7.39 ohm (-1.4%); replica bodies at their sources, nrd/nrs as extracted |
+| DR-5 a failed search looks good | tests/test_trim_logic.py (COMP stuck at 0 and at 1, threshold beyond code 15, code_load, reset); bench trim_open, row trim_fails_without_irep | logic bench passes; IREP open gives trim_fail = 1 at code 0 |
+| DR-6 IREP has no clamp and no power order | bench irep_first (8 V compliance before VBAT); rows replica_vds_irep_first, comparator_gate_irep_first; docs/trim_procedure.md | V_REP peak 0.92 V, largest replica Vds 1.56 V (rating 1.98 V), comparator gate 3.10 V (rating 5.5 V) |
+| DR-7 break-before-make by inverter skew | mode_change prints t_overlap_ns and rx_leak_dbc per edge | no overlap at either edge (94 ns gap), TX tone at RX -32 dBc during the edges, at tt |
+| DR-8 system bench trimmed at the corner's temperature | bench system: trim at 25 C, then code_load at the corner's temperature; rf runs the same search | system and rf print the same code at each corner: 7 (tt), 10 (ss_cold, ss_hot), 4 (ff_hot) |
+| DR-9 ESD current was the wrong quantity | compression prints esd_cond_ua (mean over whole periods); tests/test_compression_post.py (capacitive sine gives 0, half-wave pulse its mean, garbled input fails) | see the compression row of the README |
+| DR-10 shunt budget line was wrong | rf prints rx_shunt_ron_ohm beside iso_db | ss_hot: shunt 30.1 ohm, isolation 39.8 dB; ff_hot: shunt 36.8 ohm (over the 32 ohm line), isolation 39.1 dB |
+| DR-11 gate and body resistors cost more than their share | one recorded rf run at ss_hot with R_G and R_B as drawn and times 100 | not run yet; listed in signoff/pending |
