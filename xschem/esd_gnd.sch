@@ -4,13 +4,16 @@ K {}
 V {}
 S {}
 E {}
+T {Diode areas carry their perimeter as 0.0267 um2 a um (the card's cjsw/cj): the card's sidewall term
+stalls ngspice's transient once a diode is forward-biased by 0.1 V (docs/failures.md).
+The perimeter's saturation current, 13 to 35% of each diode's, is left out.} 200 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=ANT}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VBAT}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D1 model="diode_pw2nd_05v5 rs_int=0" area=6 perim=9.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D1 model="diode_pw2nd_05v5 rs_int=0" area=6.26 perim=0 spiceprefix=X}
 C {lab_pin.sym} 200 30 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 -30 0 0 {name=l2 sig_type=std_logic lab=E1}
-T {6 um2 n+ (graded)} 240 -45 0 0 0.2 0.2 {}
+T {6 um2 n+ (graded); perimeter C as area} 240 -45 0 0 0.2 0.2 {}
 C {devices/diode.sym} 200 200 2 0 {name=DPW1 model="jpw2dn pj=22" area=30}
 C {lab_pin.sym} 200 230 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 170 0 0 {name=l4 sig_type=std_logic lab=DN1}
@@ -28,7 +31,7 @@ C {lab_pin.sym} 300 -180 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 -120 0 0 {name=l11 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 280 -150 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {ladder: holds each diode at 0 V DC} 340 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 600 0 0 0 {name=D2 model="diode_pw2nd_05v5 rs_int=0" area=10 perim=12.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 0 0 0 {name=D2 model="diode_pw2nd_05v5 rs_int=0" area=10.34 perim=0 spiceprefix=X}
 C {lab_pin.sym} 600 30 0 0 {name=l13 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 -30 0 0 {name=l14 sig_type=std_logic lab=E2}
 C {devices/diode.sym} 600 200 2 0 {name=DPW2 model="jpw2dn pj=25" area=38}
@@ -45,7 +48,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 -150 0 0 {name=RL2 W=0.35 L=217.7 model=res
 C {lab_pin.sym} 700 -180 0 0 {name=l22 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 700 -120 0 0 {name=l23 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 680 -150 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/diode.sym} 1000 0 0 0 {name=D3 model="diode_pw2nd_05v5 rs_int=0" area=20 perim=17.9 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1000 0 0 0 {name=D3 model="diode_pw2nd_05v5 rs_int=0" area=20.48 perim=0 spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l25 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 1000 -30 0 0 {name=l26 sig_type=std_logic lab=E3}
 C {devices/diode.sym} 1000 200 2 0 {name=DPW3 model="jpw2dn pj=30" area=56}
@@ -62,7 +65,7 @@ C {sky130_fd_pr/res_high_po.sym} 1100 -150 0 0 {name=RL3 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 1100 -180 0 0 {name=l34 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 1100 -120 0 0 {name=l35 sig_type=std_logic lab=E3}
 C {lab_pin.sym} 1080 -150 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/diode.sym} 1400 0 0 0 {name=D4 model="diode_pw2nd_05v5 rs_int=0" area=45 perim=26.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1400 0 0 0 {name=D4 model="diode_pw2nd_05v5 rs_int=0" area=45.71 perim=0 spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l37 sig_type=std_logic lab=E3}
 C {lab_pin.sym} 1400 -30 0 0 {name=l38 sig_type=std_logic lab=ANT}
 C {devices/diode.sym} 1400 200 2 0 {name=DPW4 model="jpw2dn pj=39" area=94}

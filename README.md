@@ -54,8 +54,8 @@ The tester's steps and pin states are in docs/trim_procedure.md.
 |---|---|---|---|---|---|
 | insertion loss ANT to TX, 2 GHz, TX mode | at most 1.5 dB | 1.06 dB (0.69 to 1.06) | ff_hot | schematic | rf |
 | isolation ANT to RX, 2 GHz, TX mode | at least 30 dB | 39.1 dB (39.1 to 42.7) | ff_hot | schematic | rf |
-| input 1 dB compression, 2 GHz, TX mode | at least +10 dBm | not measured: the transient stops near 0 dBm (signoff/pending) | | schematic | compression |
-| second harmonic at +5 dBm (stretch) | below -50 dBc | not measured, as above | | schematic | compression |
+| input 1 dB compression, 2 GHz, TX mode | at least +10 dBm | above +16 dBm, the sweep's top (at most 0.02 dB of compression there) | every corner | schematic | compression |
+| second harmonic at +5 dBm (stretch) | below -50 dBc | -59.4 dBc (-63.2 to -59.4) | ff_hot | schematic | compression |
 | mode change, edge to loss within 0.1 dB | at most 2 us | 0.243 us (0.203 to 0.243) | ss_hot | schematic | mode_change |
 | battery current, 3.3 V, 27 C, each mode | at most 120 uA | 37.5 uA | tt | schematic | battery |
 | replica on-resistance after trim, 25 C | within 10% | +4.35% (+2.16 to +4.35) | ff_hot | schematic | trim |

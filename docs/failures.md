@@ -34,9 +34,8 @@ more than 500 s without an end before.
 
 ## The plain well diodes gave microamp errors at DC
 The plain pd2nw and pw2nd diode cards carry the same series-resistance slip, which
-gave wrong DC voltages on the ESD string's inner nodes. The strings use the kit's
-_esd variants of those diodes, whose cards take the series resistance as zero and put
-1.1 ohm outside.
+gave wrong DC voltages on the ESD string's inner nodes. The strings pass the cards'
+own rs_int parameter as zero, as the kit's _esd variants do inside.
 
 ## The ESD strings had no operating point
 The inner nodes of a string of reverse-biased diodes have no DC path, and the
@@ -81,16 +80,20 @@ n+/p-well and p+/n-well diodes with their series resistance set to zero (the kit
 rs_int parameter, which the _esd variants set the same way), and every deck runs with
 Gear integration (signoff/siatra.toml, [spice] options).
 
-## The compression sweep still stops near 0 dBm (open)
-The TX-mode power sweep stops with "timestep too small" 450.9 ns into the run, in the
-third level (about 0 dBm available), under Gear, Gear of order 1, trapezoidal
-integration and tighter tolerances alike. Runs to 800 ns with one element removed
-at a time show that the ground string's diode at ANT (n+ to ANT, 45 um2) is the one
-that makes it stop: without it the run finishes; without any other string element it
-stops at the next level instead. The forward bias that the swing puts on that diode
-at that level is near 0.1 V, where the junction's sidewall capacitance, with the
-card's php of 0.2 V, changes to its forward-bias form; that is the likely cause, not
-yet shown. input_p1db stays in signoff/pending until the sweep runs.
+## The compression sweep stopped near 0 dBm
+The TX-mode power sweep stopped with "timestep too small" 450.9 ns into the run, in
+the third level (about 0 dBm available), under Gear, Gear of order 1, trapezoidal
+integration and tighter tolerances alike. Runs to 800 ns with one element removed at
+a time showed that the ground string's diode at ANT was the one that made it stop,
+and two more runs split it further: with that diode's perimeter near zero the run
+finished, and with its area near zero it stopped within 2 ns. The kit's n+/p-well
+card gives the sidewall a built-in potential of 0.2 V, so its capacitance changes to
+the forward-bias form at 0.1 V, which the swing reaches at that level. The sidewall
+is under 2% of each string diode's capacitance, so the ground string's diodes now
+carry their perimeter's capacitance as area (0.0267 um2 a um, the card's cjsw over
+cj) with no perimeter. Their perimeter saturation current, 13 to 35% of each diode's
+own, is left out, so esd_cond_ua reads low by up to that share. The sweep then ran
+to +16 dBm at tt in 4.3 minutes.
 
 ## The first buffer loop had 42 to 44 degrees of phase margin
 The C_DEC pole sat near the loop's unity-gain frequency. Rz of about 28 kohm puts the
