@@ -6,7 +6,7 @@ CELLS := arm_series arm_shunt esd_gnd esd_vbat replica_arm comparator dac4 gbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist rtl test signoff sim clean
+.PHONY: all netlist rtl test signoff sim clean bias-cost
 
 all: netlist rtl
 
@@ -37,3 +37,7 @@ sim: all
 
 clean:
 	rm -rf build
+
+# Recorded run: what the arms' gate and body resistors cost in loss (results in docs/review.md)
+bias-cost: netlist
+	$(PYTHON) benches/bias_cost.py ss_hot

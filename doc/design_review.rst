@@ -56,7 +56,7 @@ and no limit was eased. The results of the tests named here are in docs/review.m
    * - DR-11: 30 kohm gate resistors cost 0.07 to 0.09 dB against a 0.05 dB share
      - low
      - R_G about 50 kohm, R_B about 200 kohm
-     - a recorded rf run with the resistors times 100 (not run yet, listed as pending)
+     - make bias-cost (rf at ss_hot with the resistors as drawn and times 100)
    * - The insertion-loss row can pass on an extraction without wire and via resistance: 0.6 ohm at each of eight terminals adds about 0.37 dB at ss_hot that no check sees
      - high
      - the core layout's extraction must carry wire and via resistance, and its check must fail when the ANT-to-TX path holds none

@@ -62,7 +62,7 @@ The tester's steps and pin states are in docs/trim_procedure.md.
 | replica on-resistance after trim, 30 mismatch samples | within 10% | +5.71% (-0.55 to +5.71) | tt | schematic | trim |
 | buffer phase margin, codes 0 and 15, lines charged and idle | at least 60 deg | 71.5 deg (71.5 to 89.1) | ff_hot | schematic | buffer_loop |
 | whole circuit at tt: trims, switches, passes 2 GHz | at most 2.0 dB | 0.792 dB (TX and RX mode) | tt | schematic | system |
-| whole circuit at every corner | at most 2.0 dB | 1.062 dB (0.651 to 1.062) | ff_hot | schematic | system |
+| whole circuit at every corner | at most 2.0 dB | 1.061 dB (0.651 to 1.061) | ff_hot | schematic | system |
 | model insertion loss against the transistors | within 0.2 dB | not built (signoff/pending) | | | |
 | trim logic bench, reset test, flow slack and violations | 0 failures, no unknown output, no negative slack, 0 violations | not built (signoff/pending); the Icarus bench of tests/rtl/ passes 668 checks | | | |
 
@@ -75,14 +75,20 @@ The project's own rows, each a case of the design review:
 | trim with IREP open is flagged | trim_fail = 1 | 1 | tt | schematic | trim_open |
 | IREP at 8 V compliance before VBAT: replica device Vds | at most 1.98 V | 1.56 V | tt | schematic | irep_first |
 | IREP at 8 V compliance before VBAT: comparator gate | at most 5.5 V | 3.10 V | tt | schematic | irep_first |
+| VG_ON step error against 40 mV, codes 0 to 15 | at most 5 mV | 0.073 mV (0.056 to 0.073) | ff_hot | schematic | vg_code |
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml` of this tree
-(its report is build/signoff/siatra/spec/table.md), on the schematic: xschem netlists
+(its report is build/signoff/siatra/spec/table.md; the vg_code row from `make sim
+BENCH=vg_code` at each corner, run before the row was added), on the schematic: xschem netlists
 with estimated wire loads, no layout drawn yet. The trim codes that the search finds at
 25 C are 7 (tt), 10 (ss_cold, ss_hot) and 4 (ff_hot); the rf and system benches print
 the same code at each corner. Each row can be rerun alone with
 `make sim BENCH=NAME CORNER=CORNER`. Rows that the specification holds on the extracted
 core are met on the schematic and stay open in signoff/pending until the core is drawn.
+
+No block biases itself: the buffer and the comparator take their current from IBIAS.
+The system bench ramps VBAT, VDIG, VREF and IBIAS from 0 V at every corner before the
+trim and before use, so the whole circuit's power-up is part of function_corners.
 
 ## Sign-off
 
@@ -105,6 +111,7 @@ signoff. Python 3 with numpy and pytest runs the measurements and their tests.
 | `make rtl` | builds the trim logic for d_cosim (build/rtl/siatra_trim_cosim.vvp) |
 | `make test` | builds both, then runs the tests: `python3 -m pytest -q tests` |
 | `make sim BENCH=rf CORNER=tt` | one bench at one corner, while designing |
+| `make bias-cost` | recorded run: the loss that the arms' gate and body resistors cost at ss_hot |
 | `make signoff` | `signoff run signoff/siatra.toml` |
 | `bash .ci/run` | what CI runs: install, build, test, sign off, print signoff/pending |
 

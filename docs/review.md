@@ -19,7 +19,7 @@ repeats every bench that a row names.
 | DR-8 system bench trimmed at the corner's temperature | bench system: trim at 25 C, then code_load at the corner's temperature; rf runs the same search | system and rf print the same code at each corner: 7 (tt), 10 (ss_cold, ss_hot), 4 (ff_hot) |
 | DR-9 ESD current was the wrong quantity | compression prints esd_cond_ua (mean over whole periods); tests/test_compression_post.py (capacitive sine gives 0, half-wave pulse its mean, garbled input fails) | conduction current at +10 dBm at most 0.062 uA (ss_hot; 0.017 uA at ff_hot) against 1 uA; the largest forward bias on a string diode is 0.40 V (ss_cold). The ground string's perimeter saturation current is left out (docs/failures.md) |
 | DR-10 shunt budget line was wrong | rf prints rx_shunt_ron_ohm beside iso_db | ss_hot: shunt 30.1 ohm, isolation 39.8 dB; ff_hot: shunt 36.8 ohm (over the 32 ohm line), isolation 39.1 dB |
-| DR-11 gate and body resistors cost more than their share | one recorded rf run at ss_hot with R_G and R_B as drawn and times 100 | not run yet; listed in signoff/pending |
+| DR-11 gate and body resistors cost more than their share | `make bias-cost`: rf at ss_hot with the arms' R_G and R_B as drawn and times 100 (m = 0.01, which also divides their substrate capacitance by 100), recorded once | 0.948 dB as drawn, 0.914 dB with the resistors times 100: the networks cost 0.034 dB against their 0.05 dB share |
 
 ## Second review of the plan
 
