@@ -77,9 +77,9 @@ The project's own rows, each a case of the design review:
 | IREP at 8 V compliance before VBAT: comparator gate | at most 5.5 V | 3.10 V | tt | schematic | irep_first |
 | VG_ON step error against 40 mV, codes 0 to 15 | at most 5 mV | 0.073 mV (0.056 to 0.073) | ff_hot | schematic | vg_code |
 
-Every figure above comes from one whole `signoff run signoff/siatra.toml` of this tree
-(its report is build/signoff/siatra/spec/table.md; the vg_code row from `make sim
-BENCH=vg_code` at each corner, run before the row was added), on the schematic: xschem netlists
+Every figure above comes from one whole `signoff run signoff/siatra.toml`, the one that
+`.ci/run` makes on a clean clone of this tree (its report is
+build/signoff/siatra/spec/table.md), on the schematic: xschem netlists
 with estimated wire loads, no layout drawn yet. The trim codes that the search finds at
 25 C are 7 (tt), 10 (ss_cold, ss_hot) and 4 (ff_hot); the rf and system benches print
 the same code at each corner. Each row can be rerun alone with

@@ -3,9 +3,9 @@
 The plan was reviewed before design (DR-1 to DR-11); the table below is the project's
 own record of each finding, the test or run that shows it in this tree, and the result
 seen. All figures are from the schematic (xschem netlists with estimated wire loads),
-from `signoff sim signoff/siatra.toml BENCH --corner CORNER` runs on the tree of this
-commit, unless the line says otherwise. The CI run (`signoff run signoff/siatra.toml`)
-repeats every bench that a row names.
+from single-bench `signoff sim signoff/siatra.toml BENCH --corner CORNER` runs made
+while this tree was built, unless the line says otherwise. The CI run
+(`signoff run signoff/siatra.toml`) repeats every bench that a row names.
 
 | finding | what shows it | result |
 |---|---|---|
