@@ -5,19 +5,20 @@ siatra battery current: VBAT draw late in a transient, TX mode then RX mode, com
 .include ../spice/lmatch.spice
 
 * SUPPLIES AND REFERENCES
-* The run starts from the powered operating point: a supply ramp stalls the
-* timestep in the ESD diodes' model.
-vbat vbat 0 {vdd}
-vdig vdig 0 {vdig}
-vref vref_s 0 1.2
+* The trim's operating points take the DC values; the transient ramps every
+* supply and reference up from 0 V over 2 us.
+vbat vbat 0 dc {vdd} pwl(0 0 2u {vdd})
+vdig vdig 0 dc {vdig} pwl(0 0 2u {vdig})
+vref vref_s 0 dc 1.2 pwl(0 0 2u 1.2)
 rref vref_s vref 1k
 * IBIAS comes from the chip's bias block, not from VBAT
-vbias_sup bias_sup 0 {vdd}
-iib bias_sup ibias 1u
+vbias_sup bias_sup 0 dc {vdd} pwl(0 0 2u {vdd})
+iib bias_sup ibias dc 1u pwl(0 0 2u 1u)
 ribias bias_sup ibias 10meg
 
 * CODE AND CONTROL, 1 kohm sources with 1 ns edges
-* TX mode, RX mode from 5 us
+* TX mode, RX mode from 9 us; VG_ON slews up at about 0.45 V/us after the
+* supplies and settles by about 6 us
 vcode0 code0_s 0 0
 vcode1 code1_s 0 0
 vcode2 code2_s 0 0
@@ -26,7 +27,7 @@ rcode0 code0_s code0 1k
 rcode1 code1_s code1 1k
 rcode2 code2_s code2 1k
 rcode3 code3_s code3 1k
-vtxen txen_s 0 pwl(0 {vdig} 5u {vdig} 5.001u 0)
+vtxen txen_s 0 pwl(0 {vdig} 9u {vdig} 9.001u 0)
 rtxen txen_s txen 1k
 vtrimen trimen_s 0 0
 rtrimen trimen_s trim_en 1k
@@ -49,11 +50,11 @@ xdut ant tx rx vbat vdig 0 txen vref ibias irep vtrim code0 code1 code2 code3 tr
 .include trim_search.inc
 
 save i(vbat) v(xdut.vg)
-tran 10n 10u 0 10n
-meas tran ibat_tx avg i(vbat) from=4u to=5u
-meas tran ibat_rx avg i(vbat) from=9u to=10u
-meas tran vg_tx find v(xdut.vg) at=5u
-meas tran vg_rx find v(xdut.vg) at=10u
+tran 10n 16u 0 10n
+meas tran ibat_tx avg i(vbat) from=8u to=9u
+meas tran ibat_rx avg i(vbat) from=15u to=16u
+meas tran vg_tx find v(xdut.vg) at=9u
+meas tran vg_rx find v(xdut.vg) at=16u
 let ibat_tx_ua = abs(ibat_tx)*1e6
 let ibat_rx_ua = abs(ibat_rx)*1e6
 echo "ibat_ua = $&ibat_tx_ua"

@@ -91,6 +91,7 @@ def main():
     use = run(prepare(ROOT / "benches/system.sp", header, netlist, params={"code_fused": int(code)}),
               folder, "use")
     used = one(use, "code_used", "use")
+    peak = one(use, "vg_peak_v", "use")
     losses = [value for key, value in use if key == "loss_db"]
     if len(losses) != 2:
         raise BenchError(f"use: expected two loss_db figures (TX and RX mode), found {len(losses)}")
@@ -99,6 +100,7 @@ def main():
 
     print(f"code = {int(code)}")
     print(f"trim_fail = {int(fail)}")
+    print(f"vg_peak_v = {peak:.4f}")
     for loss in losses:
         print(f"loss_db = {loss:.4f}")
 

@@ -77,8 +77,10 @@ meas tran b2 find v(CODE2) at=7.9u
 meas tran b1 find v(CODE1) at=7.9u
 meas tran b0 find v(CODE0) at=7.9u
 meas tran vg_on find v(xtop.vg) at=7.9u
+meas tran vg_peak max v(xtop.vg) from=0 to=7.9u
 let code_used = 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 echo "code_used = $&code_used"
+echo "vg_peak_v = $&vg_peak"
 
 * LOSS ON THE SELECTED PATH
 * |S21| = 2 V(port) / V(source), so the port's peak-to-peak over 20 whole

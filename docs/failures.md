@@ -112,3 +112,16 @@ the last time outside a 1 mV band.
 ## The mode-change bench ran past its time limit
 2.5 us windows a edge with the real cells ran over signoff's 30 minutes; 1.2 us
 windows hold the 0.2 us settling with room and run in about 2 minutes.
+
+## The battery bench measured during start-up
+The battery bench first started from the powered operating point, since a supply ramp
+stalled in the ESD diodes. Once that stall was mended at its cause, a ramp showed that
+the buffer's output slews up at about 0.45 V/us (18 uA into C_DEC) and overshoots its
+target before it settles, about 6 us after the supplies; the first TX-mode window, at
+4 to 5 us, sat inside that slew. The bench now ramps every supply from 0 V and reads
+its windows at 8 to 9 us and 15 to 16 us. The overshoot is held by the row
+vg_on_power_up_peak from the system bench's power-up at every corner.
+
+## Icarus's $isunknown on a concatenation
+In the trim logic's reset test, Icarus 13 returned 1 from $isunknown on a concatenation
+of known values. The test checks the reduction XOR of the outputs against 1'bx instead.
