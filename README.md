@@ -57,7 +57,7 @@ The tester's steps and pin states are in docs/trim_procedure.md.
 | input 1 dB compression, 2 GHz, TX mode | at least +10 dBm | above +16 dBm, the sweep's top (at most 0.02 dB of compression there) | every corner | schematic | compression |
 | second harmonic at +5 dBm (stretch) | below -50 dBc | -59.4 dBc (-63.2 to -59.4) | ff_hot | schematic | compression |
 | mode change, edge to loss within 0.1 dB | at most 2 us | 0.243 us (0.203 to 0.243) | ss_hot | schematic | mode_change |
-| battery current, 3.3 V, 27 C, each mode | at most 120 uA | 37.5 uA | tt | schematic | battery |
+| battery current, 3.3 V, 27 C, each mode, after power-up | at most 120 uA | 37.6 uA (37.5 to 37.6) | tt | schematic | battery |
 | replica on-resistance after trim, 25 C | within 10% | +4.35% (+2.16 to +4.35) | ff_hot | schematic | trim |
 | replica on-resistance after trim, 30 mismatch samples | within 10% | +5.71% (-0.55 to +5.71) | tt | schematic | trim |
 | buffer phase margin, codes 0 and 15, lines charged and idle | at least 60 deg | 71.5 deg (71.5 to 89.1) | ff_hot | schematic | buffer_loop |
@@ -76,6 +76,7 @@ The project's own rows, each a case of the design review:
 | IREP at 8 V compliance before VBAT: replica device Vds | at most 1.98 V | 1.56 V | tt | schematic | irep_first |
 | IREP at 8 V compliance before VBAT: comparator gate | at most 5.5 V | 3.10 V | tt | schematic | irep_first |
 | VG_ON step error against 40 mV, codes 0 to 15 | at most 5 mV | 0.073 mV (0.056 to 0.073) | ff_hot | schematic | vg_code |
+| VG_ON peak during power-up (nfet_01v8 gate rating) | at most 1.98 V | 1.84 V (1.71 to 1.84) | ss_hot | schematic | system |
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml`, the one that
 `.ci/run` makes on a clean clone of this tree (its report is
@@ -88,7 +89,9 @@ core are met on the schematic and stay open in signoff/pending until the core is
 
 No block biases itself: the buffer and the comparator take their current from IBIAS.
 The system bench ramps VBAT, VDIG, VREF and IBIAS from 0 V at every corner before the
-trim and before use, so the whole circuit's power-up is part of function_corners.
+trim and before use, so the whole circuit's power-up is part of function_corners. The
+buffer's output slews up at about 0.45 V/us and overshoots its code before it settles,
+about 6 us after the supplies; the row vg_on_power_up_peak holds that overshoot.
 
 ## Sign-off
 
