@@ -1,14 +1,17 @@
-# siatra build: schematic netlists, the trim logic for d_cosim, tests and sign-off
+# siatra build: schematic netlists, the trim logic for d_cosim, the drawn core, tests and sign-off
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CELLS := arm_series arm_shunt esd_gnd esd_vbat replica_arm comparator dac4 gbias_buf gate_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := arm_series arm_shunt esd_gnd esd_vbat replica_arm
 
-.PHONY: all netlist rtl test signoff sim clean bias-cost
+.PHONY: all netlist rtl layout extract test signoff sim clean bias-cost
 
-all: netlist rtl
+all: netlist rtl extract
 
 netlist: $(NETLISTS)
 
@@ -16,6 +19,31 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; exit 1; }
+
+# DRAWN CORE
+# Magic draws the core and its leaf cells; the simulated netlist is Magic's
+# extraction with the drawing's straps and the kit's junctions (layout/own_extraction.py).
+layout: build/layout/siatra_core.gds
+
+build/layout/siatra_core.gds: layout/siatra_core.tcl $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/siatra_core.tcl >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+extract: build/layout/siatra_core_own.spice build/layout/core_junctions.spice
+
+build/extracted/siatra_core.spice: build/layout/siatra_core.gds $(NETLISTS) spice/siatra_core.spice layout/magic_extract.toml
+	signoff extract layout/magic_extract.toml siatra_core >build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+
+build/layout/siatra_core_own.spice build/layout/wells.txt build/layout/sidewalls.txt &: build/extracted/siatra_core.spice layout/own_extraction.py layout/strap_resistance.py
+	$(PYTHON) layout/own_extraction.py build/extracted/siatra_core.spice build/layout/straps.tsv \
+		build/layout/siatra_core_own.spice --wells build/layout/wells.txt --sidewalls build/layout/sidewalls.txt \
+		--schematic spice/siatra_core.spice $(NETLISTS)
+
+build/layout/core_junctions.spice: build/layout/wells.txt build/layout/sidewalls.txt layout/junctions.py
+	$(PYTHON_EXE) layout/junctions.py build/layout/siatra_core.gds build/layout/wells.txt $@ \
+		--sidewalls build/layout/sidewalls.txt >build/layout/junctions.txt
+	@cat build/layout/junctions.txt
 
 rtl: build/rtl/siatra_trim_cosim.vvp
 
@@ -41,3 +69,14 @@ clean:
 # Recorded run: what the arms' gate and body resistors cost in loss (results in docs/review.md)
 bias-cost: netlist
 	$(PYTHON) benches/bias_cost.py ss_hot
+
+# Recorded run, outside CI: each block's shortest bench once at the crossings of
+# the specification's ranges (benches/crossings.toml); results in docs/crossings.md.
+# CROSSING_FLAGS passes options to signoff sim, for example --schematic.
+CROSSING_CORNERS := xs_cold_2v5,xs_cold_3v6,xf_hot_2v5,xs_rc_low,xf_rc_high
+CROSSING_BENCHES := vg_code vg_settle buffer_loop mode_change battery trim arm rf
+CROSSING_FLAGS ?=
+.PHONY: crossings
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 $(CROSSING_FLAGS) --out build/crossings

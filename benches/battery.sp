@@ -11,14 +11,12 @@ vbat vbat 0 dc {vdd} pwl(0 0 2u {vdd})
 vdig vdig 0 dc {vdig} pwl(0 0 2u {vdig})
 vref vref_s 0 dc 1.2 pwl(0 0 2u 1.2)
 rref vref_s vref 1k
-* IBIAS comes from the chip's bias block, not from VBAT
-vbias_sup bias_sup 0 dc {vdd} pwl(0 0 2u {vdd})
-iib bias_sup ibias dc 1u pwl(0 0 2u 1u)
-ribias bias_sup ibias 10meg
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it
+iib 0 ibias dc 1u pwl(0 0 2u 1u)
 
 * CODE AND CONTROL, 1 kohm sources with 1 ns edges
-* TX mode, RX mode from 9 us; VG_ON slews up at about 0.45 V/us after the
-* supplies and settles by about 6 us
+* TX mode, RX mode from 9 us; VG_ON is within 2 mV of its code about 5 us after
+* the supplies start (bench vg_settle)
 vcode0 code0_s 0 0
 vcode1 code1_s 0 0
 vcode2 code2_s 0 0

@@ -8,8 +8,9 @@ vbat vbat 0 {vdd}
 vdig vdig 0 {vdig}
 vref vref_s 0 1.2
 rref vref_s vref 1k
-iib vbat ibias 1u
-ribias vbat ibias 10meg
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it; the control
+* block steps it over 0.7 to 1.3 uA
+iib 0 ibias 1u
 
 * CODE AND CONTROL
 vcode0 code0_s 0 0
@@ -62,38 +63,45 @@ let rh = @r.xdut.xbuf.xr1.rhead[resistance]
 alter rhead resistance = $&rh
 alter r.xdut.xbuf.xr1.rhead resistance = 1e12
 
-foreach gap 0 1
-  if $gap = 1
-    alter rgap_tx resistance = 1
-    alter rgap_rx resistance = 1
-  end
-  foreach code 0 15
-    if $code = 0
-      alter vcode0 dc = 0
-      alter vcode1 dc = 0
-      alter vcode2 dc = 0
-      alter vcode3 dc = 0
+* Every case prints its own pm_deg, so each is judged.
+foreach ibias 0.7u 1.0u 1.3u
+  alter iib dc = $ibias
+  foreach gap 0 1
+    if $gap = 1
+      alter rgap_tx resistance = 1
+      alter rgap_rx resistance = 1
     else
-      alter vcode0 dc = $vdig_s
-      alter vcode1 dc = $vdig_s
-      alter vcode2 dc = $vdig_s
-      alter vcode3 dc = $vdig_s
+      alter rgap_tx resistance = 1e12
+      alter rgap_rx resistance = 1e12
     end
-    op
-    echo "case: code $code, lines released $gap"
-    print v(xdut.vg) v(xdut.txs) v(xdut.rxs) v(xdut.txsh) v(xdut.rxsh)
-    ac dec 40 10 100meg
-    let lg = -v(xdut.vg)/v(brk)
-    let lg_db = db(lg)
-    let lg_ph = 180/pi*cph(lg)
-    meas ac ugf_hz when lg_db=0 fall=1
-    meas ac ph_ugf find lg_ph when lg_db=0 fall=1
-    meas ac dc_gain_db find lg_db at=10
-    let pm = 180 + ph_ugf
-    let ugf_mhz = ugf_hz/1e6
-    echo "pm_deg = $&pm"
-    echo "ugf_mhz = $&ugf_mhz"
-    print dc_gain_db
+    foreach code 0 15
+      if $code = 0
+        alter vcode0 dc = 0
+        alter vcode1 dc = 0
+        alter vcode2 dc = 0
+        alter vcode3 dc = 0
+      else
+        alter vcode0 dc = $vdig_s
+        alter vcode1 dc = $vdig_s
+        alter vcode2 dc = $vdig_s
+        alter vcode3 dc = $vdig_s
+      end
+      op
+      echo "case: ibias $ibias, code $code, lines released $gap"
+      print v(xdut.vg) v(xdut.txs) v(xdut.rxs) v(xdut.txsh) v(xdut.rxsh)
+      ac dec 40 10 100meg
+      let lg = -v(xdut.vg)/v(brk)
+      let lg_db = db(lg)
+      let lg_ph = 180/pi*cph(lg)
+      meas ac ugf_hz when lg_db=0 fall=1
+      meas ac ph_ugf find lg_ph when lg_db=0 fall=1
+      meas ac dc_gain_db find lg_db at=10
+      let pm = 180 + ph_ugf
+      let ugf_mhz = ugf_hz/1e6
+      echo "pm_deg = $&pm"
+      echo "ugf_mhz = $&ugf_mhz"
+      print dc_gain_db
+    end
   end
 end
 .endc

@@ -20,16 +20,23 @@ OFF_STACKS = {
     "tx_shunt": (["tx", "ts_n1", "ts_n2", "ts_n3", "0"], ["ts_g1", "ts_g2", "ts_g3", "ts_g4"]),
 }
 
-# ESD diodes: anode, cathode, current (anode to cathode)
+# Off devices' channel currents, drain to source, in stack order
+OFF_CURRENTS = {
+    "rx_series": ["rs_i1", "rs_i2", "rs_i3", "rs_i4"],
+    "tx_shunt": ["ts_i1", "ts_i2", "ts_i3", "ts_i4"],
+}
+
+# ESD diodes: anode, cathode, currents (anode to cathode); the ground string's diodes
+# carry their sidewall as a diode of its own beside them
 ESD_DIODES = {
-    "gnd_d1": ("0", "eg_1", "ig_1"),
-    "gnd_d2": ("eg_1", "eg_2", "ig_2"),
-    "gnd_d3": ("eg_2", "eg_3", "ig_3"),
-    "gnd_d4": ("eg_3", "ant", "ig_4"),
-    "vbat_d1": ("ant", "ev_1", "iv_1"),
-    "vbat_d2": ("ev_1", "ev_2", "iv_2"),
-    "vbat_d3": ("ev_2", "ev_3", "iv_3"),
-    "vbat_d4": ("ev_3", "vbat", "iv_4"),
+    "gnd_d1": ("0", "eg_1", ("ig_1", "igs_1")),
+    "gnd_d2": ("eg_1", "eg_2", ("ig_2", "igs_2")),
+    "gnd_d3": ("eg_2", "eg_3", ("ig_3", "igs_3")),
+    "gnd_d4": ("eg_3", "ant", ("ig_4", "igs_4")),
+    "vbat_d1": ("ant", "ev_1", ("iv_1",)),
+    "vbat_d2": ("ev_1", "ev_2", ("iv_2",)),
+    "vbat_d3": ("ev_2", "ev_3", ("iv_3",)),
+    "vbat_d4": ("ev_3", "vbat", ("iv_4",)),
 }
 
 
@@ -125,6 +132,16 @@ def p1db(pin, pout, small_signal=SMALL_SIGNAL_LEVELS):
     return float(pin[-1]), gain_ss, float(compression[-1]), False
 
 
+def first_compressed(pin, pout, small_signal=SMALL_SIGNAL_LEVELS):
+    """Index of the first level compressed by 1 dB or more."""
+    gain = np.asarray(pout, float) - np.asarray(pin, float)
+    compression = float(np.mean(gain[:small_signal])) - gain
+    for k in range(small_signal, len(gain)):
+        if compression[k] >= 1.0:
+            return k
+    raise DataError("no level is compressed by 1 dB")
+
+
 def worst(values):
     """Name and value of the largest entry."""
     if not values:
@@ -144,11 +161,34 @@ def off_stack_peaks(columns):
     return vds, vgs
 
 
+def swing_shares(columns):
+    """Each off device's peak |Vds| as a share of its whole stack's peak swing."""
+    shares = {}
+    for stack, (nodes, _) in OFF_STACKS.items():
+        whole = float(np.max(np.abs(columns[nodes[0]] - columns[nodes[-1]])))
+        if whole <= 0:
+            raise DataError(f"no swing across {stack}")
+        for k in range(len(nodes) - 1):
+            shares[f"{stack}_m{k + 1}"] = float(np.max(np.abs(columns[nodes[k]] - columns[nodes[k + 1]]))) / whole
+    return shares
+
+
+def conduction_peaks(columns):
+    """Peak channel current of the off stacks and peak forward current of each ESD string."""
+    stacks = {stack: max(float(np.max(np.abs(columns[name]))) for name in names)
+              for stack, names in OFF_CURRENTS.items()}
+    strings = {}
+    for name, (_, _, amps) in ESD_DIODES.items():
+        string = name.split("_")[0]
+        strings[string] = max(strings.get(string, 0.0), float(np.max(sum(columns[one] for one in amps))))
+    return stacks, strings
+
+
 def esd_figures(columns, f=F0):
     """Mean current (whole periods, anode to cathode) and peak forward voltage of each diode."""
     current, forward = {}, {}
     for name, (anode, cathode, amps) in ESD_DIODES.items():
-        current[name] = mean_over_periods(columns["time"], columns[amps], f)
+        current[name] = mean_over_periods(columns["time"], sum(columns[one] for one in amps), f)
         forward[name] = float(np.max(columns[anode] - columns[cathode]))
     return current, forward
 
@@ -193,14 +233,18 @@ def measure(folder):
         pout.append(dbm_from_peak(abs(h1)))
         hd2.append(20 * math.log10(max(abs(h2), 1e-30) / abs(h1)))
     point, gain_ss, top_compression, reached = p1db(pin, pout)
+    if not reached:
+        raise DataError(f"no 1 dB compression up to {pin[-1]:.1f} dBm ({top_compression:.3f} dB there)")
     figures = {"p1db_dbm": point, "gain_ss_db": abs(gain_ss), "comp_at_top_db": top_compression}
     figures["hd2_dbc"] = hd2[pick_level(pin, HD2_DBM)]
 
     stress = levels[pick_level(pin, STRESS_DBM)]
-    for name in [n for stack in OFF_STACKS.values() for group in stack for n in group] + \
-            [n for diode in ESD_DIODES.values() for n in diode]:
-        if name not in stress:
-            raise DataError(f"column {name} missing")
+    needed = [n for stack in OFF_STACKS.values() for group in stack for n in group] + \
+        [n for a, c, amps in ESD_DIODES.values() for n in (a, c, *amps)] + [n for names in OFF_CURRENTS.values() for n in names]
+    for columns in levels:
+        for name in needed:
+            if name not in columns:
+                raise DataError(f"column {name} missing")
     vds, vgs = off_stack_peaks(stress)
     current, forward = esd_figures(stress)
     for device in vds:
@@ -211,7 +255,18 @@ def measure(folder):
     magnitude = {name: abs(value) for name, value in current.items()}
     figures["esd_cond_ua"] = worst(magnitude)[1] * 1e6
     figures["esd_vf_max_v"] = worst(forward)[1]
-    return figures, pin, pout, reached
+    shares = swing_shares(stress)
+    for device, share in shares.items():
+        figures[f"share_{device}_pct"] = 100 * share
+    figures["off_share_max_pct"] = 100 * worst(shares)[1]
+    figures["off_share_min_pct"] = 100 * min(shares.values())
+
+    # What compresses first: the larger conduction at the first compressed level
+    stacks, strings = conduction_peaks(levels[first_compressed(pin, pout)])
+    for name, amps in {**stacks, **strings}.items():
+        figures[f"peak_{name}_ma_at_p1db"] = 1e3 * amps
+    limiter = worst({**{f"off stack {k}": v for k, v in stacks.items()}, **{f"esd string {k}": v for k, v in strings.items()}})
+    return figures, pin, pout, limiter[0]
 
 
 def main():
@@ -220,14 +275,13 @@ def main():
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures, pin, pout, reached = measure(folder)
+        figures, pin, pout, limiter = measure(folder)
     except (DataError, KeyError) as error:
         print(f"compression_post: {error}", file=sys.stderr)
         return 1
     for k, (p_in, p_out) in enumerate(zip(pin, pout)):
         print(f"level {k}: input {p_in:.2f} dBm, output {p_out:.3f} dBm")
-    if not reached:
-        print("no 1 dB compression up to the top level: p1db_dbm is the top level, a lower bound")
+    print(f"1 dB compression is set by the {limiter}, which conducts most at the first compressed level")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -21,8 +21,8 @@ vbat VBAT 0 pwl(0 0 5u 0 7u {vdd})
 vdig VDIG 0 pwl(0 0 5u 0 7u {vdig})
 vref vref_src 0 pwl(0 0 5u 0 7u 1.2)
 rref vref_src VREF 1k
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it
 iibias 0 IBIAS pwl(0 0 5u 0 7u 1u)
-ribias IBIAS 0 10meg
 vtxen txen_src 0 pwl(0 0 5u 0 7u {vdig})
 rtxen txen_src TXEN 1k
 
@@ -45,7 +45,7 @@ ccomp COMP 0 10f
 .control
 set num_threads=1
 save v(IREP) v(VBAT) v(xtop.vrep) v(xtop.xcore.xreplica.n1) v(xtop.xcore.xreplica.n2)
-+ v(xtop.xcore.xreplica.n3) v(xtop.xcmp.tail)
++ v(xtop.xcore.xreplica.n3) v(xtop.xcmp.tail) v(xtop.xcmp.inn_gate)
 tran 20n 12u
 
 * PEAKS
@@ -69,7 +69,7 @@ if vds_clamp_max_v gt vds_rep_max_v
   let vds_rep_max_v = vds_clamp_max_v
 end
 
-* Comparator input gate against ground, its n-well (VBAT) and its source (tail)
+* Comparator input gates against ground, their n-well (VBAT) and source (tail)
 let vg_gnd = vecmax(abs(v(xtop.vrep)))
 let vg_well = vecmax(abs(v(xtop.vrep) - v(VBAT)))
 let vg_src = vecmax(abs(v(xtop.vrep) - v(xtop.xcmp.tail)))
@@ -79,6 +79,20 @@ if vg_well gt vgate_cmp_max_v
 end
 if vg_src gt vgate_cmp_max_v
   let vgate_cmp_max_v = vg_src
+end
+
+* The VTRIM side's gate, behind its own clamp and series resistor
+let vgn_gnd = vecmax(abs(v(xtop.xcmp.inn_gate)))
+let vgn_well = vecmax(abs(v(xtop.xcmp.inn_gate) - v(VBAT)))
+let vgn_src = vecmax(abs(v(xtop.xcmp.inn_gate) - v(xtop.xcmp.tail)))
+if vgn_gnd gt vgate_cmp_max_v
+  let vgate_cmp_max_v = vgn_gnd
+end
+if vgn_well gt vgate_cmp_max_v
+  let vgate_cmp_max_v = vgn_well
+end
+if vgn_src gt vgate_cmp_max_v
+  let vgate_cmp_max_v = vgn_src
 end
 
 print vrep_peak_v vds_rep_max_v vgate_cmp_max_v

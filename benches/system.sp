@@ -11,23 +11,25 @@ vbat VBAT 0 pwl(0 0 2u {vdd})
 vdig VDIG 0 pwl(0 0 2u {vdig})
 vref vref_src 0 pwl(0 0 2u 1.2)
 rref vref_src VREF 1k
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it
 iibias 0 IBIAS pwl(0 0 2u 1u)
-ribias IBIAS 0 10meg
 
 * TESTER PINS, OPEN IN OPERATION
 ropen_irep IREP 0 1g
 ropen_vtrim VTRIM 0 1g
 
 * MODE
-* TX mode until 9 us, then RX mode; 1 ns edge through a standard cell's output
-vtxen txen_src 0 pwl(0 0 2u {vdig} 9u {vdig} 9.001u 0)
+* TX mode until 18 us, then RX mode; 1 ns edge through a standard cell's output
+vtxen txen_src 0 pwl(0 0 2u {vdig} 18u {vdig} 18.001u 0)
 rtxen txen_src TXEN 1k
 
 * 50 OHM PORTS
 * Two 2 GHz windows of 40 periods each, -10 dBm available (0.2 V peak open
-* circuit). The window's corners are breakpoints, so the step shrinks to follow
-* the tone inside each window and stays long outside.
-vwin win 0 pwl(0 0 8u 0 8.001u 1 8.02u 1 8.021u 0 12u 0 12.001u 1 12.02u 1 12.021u 0)
+* circuit), opened once VG_ON has settled: 10 us after code_load for TX mode,
+* 8 us after the mode change for RX mode. The window's corners are breakpoints,
+* so the step shrinks to follow the tone inside each window and stays long
+* outside.
+vwin win 0 pwl(0 0 16u 0 16.001u 1 16.02u 1 16.021u 0 26u 0 26.001u 1 26.02u 1 26.021u 0)
 brf ant_a 0 v = 0.2 * v(win) * sin(2 * 3.14159265 * 2e9 * time)
 rant ant_a ANT 50
 xlm ANT 0 lmatch
@@ -68,25 +70,43 @@ rc0 c0_drv CODE0 1k
 ren en_drv TRIM_EN 1k
 
 .control
-save v(ANT) v(TX) v(RX) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(xtop.vg)
-tran 5n 12.03u
+save v(ANT) v(TX) v(RX) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(xtop.vg) v(VBAT) v(VDIG)
+tran 5n 26.03u
+
+* SUPPLIES AS RUN
+meas tran vbat_run find v(VBAT) at=15u
+meas tran vdig_run find v(VDIG) at=15u
+echo "vbat_v = $&vbat_run"
+echo "vdig_v = $&vdig_run"
 
 * CODE IN USE
-meas tran b3 find v(CODE3) at=7.9u
-meas tran b2 find v(CODE2) at=7.9u
-meas tran b1 find v(CODE1) at=7.9u
-meas tran b0 find v(CODE0) at=7.9u
-meas tran vg_on find v(xtop.vg) at=7.9u
-meas tran vg_peak max v(xtop.vg) from=0 to=7.9u
-let code_used = 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+meas tran b3 find v(CODE3) at=15u
+meas tran b2 find v(CODE2) at=15u
+meas tran b1 find v(CODE1) at=15u
+meas tran b0 find v(CODE0) at=15u
+let half = vdig_run/2
+let code_used = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 echo "code_used = $&code_used"
-echo "vg_peak_v = $&vg_peak"
+
+* VG_ON OVER EACH WINDOW
+meas tran vg_tx avg v(xtop.vg) from=16.001u to=16.02u
+meas tran vg_tx_hi max v(xtop.vg) from=16.001u to=16.02u
+meas tran vg_tx_lo min v(xtop.vg) from=16.001u to=16.02u
+meas tran vg_rx avg v(xtop.vg) from=26.001u to=26.02u
+meas tran vg_rx_hi max v(xtop.vg) from=26.001u to=26.02u
+meas tran vg_rx_lo min v(xtop.vg) from=26.001u to=26.02u
+echo "vg_tx_v = $&vg_tx"
+echo "vg_tx_hi_v = $&vg_tx_hi"
+echo "vg_tx_lo_v = $&vg_tx_lo"
+echo "vg_rx_v = $&vg_rx"
+echo "vg_rx_hi_v = $&vg_rx_hi"
+echo "vg_rx_lo_v = $&vg_rx_lo"
 
 * LOSS ON THE SELECTED PATH
 * |S21| = 2 V(port) / V(source), so the port's peak-to-peak over 20 whole
 * periods against the source's 0.2 V peak
-meas tran tx_pp pp v(TX) from=8.01u to=8.02u
-meas tran rx_pp pp v(RX) from=12.01u to=12.02u
+meas tran tx_pp pp v(TX) from=16.01u to=16.02u
+meas tran rx_pp pp v(RX) from=26.01u to=26.02u
 let loss_tx = -20*log10(tx_pp/0.2)
 let loss_rx = -20*log10(rx_pp/0.2)
 echo "loss_db = $&loss_tx"

@@ -12,8 +12,8 @@ vbat VBAT 0 pwl(0 0 2u {vdd})
 vdig VDIG 0 pwl(0 0 2u {vdig})
 vref vref_src 0 pwl(0 0 2u 1.2)
 rref vref_src VREF 1k
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it
 iibias 0 IBIAS pwl(0 0 2u 1u)
-ribias IBIAS 0 10meg
 vtxen txen_src 0 pwl(0 0 2u {vdig})
 rtxen txen_src TXEN 1k
 

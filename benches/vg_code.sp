@@ -8,8 +8,8 @@ vbat vbat 0 {vdd}
 vdig vdig 0 {vdig}
 vref vref_s 0 1.2
 rref vref_s vref 1k
-iib vbat ibias 1u
-ribias vbat ibias 10meg
+* IBIAS: 1 uA net into the pin, as the chip's bias block sinks it
+iib 0 ibias 1u
 
 * CODE AND CONTROL
 * DC values for the code sweep; the PWL steps code 7 to 8 for the settling run

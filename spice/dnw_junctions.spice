@@ -20,3 +20,8 @@
 + js=6.1049e-017 jsw=8.1115e-016 n=1.0791 ik={2.08e-009/1e-12}
 + bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
 + eg=1.17 xti=1.0 tref=30 gap1=0.000473 gap2=1110
+
+* Sidewall current of an n+/p-well diode (pw2nd_05v5) written with perim = 0: area = perimeter in um.
+* ngspice scales the card's sidewall current with temperature as if n were 1, so eg and xti are the card's times n.
+.model jpw2nd_sw d level=3 tlevc=1 js=6e-16 n=1.2928 eg=1.3574 xti=2.5856 tref=30 cj=0
++ gap1=0.000473 gap2=1110

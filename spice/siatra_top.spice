@@ -1,8 +1,7 @@
 * siatra_top: switch core, gate-bias generator, gate drivers and the trim comparator
 * The trim logic (rtl/siatra_trim.sv) sits outside: benches run it in d_cosim on
-* CODE0..CODE3, TRIM_EN and COMP.
-
-.include siatra_core.spice
+* CODE0..CODE3, TRIM_EN and COMP. siatra_core is drawn: the sign-off
+* configuration supplies its extraction (build/layout/siatra_core_own.spice).
 
 .subckt siatra_top ANT TX RX VBAT VDIG VSS TXEN VREF IBIAS IREP VTRIM
 + CODE0 CODE1 CODE2 CODE3 TRIM_EN COMP
@@ -26,6 +25,11 @@ xcmp VREP VTRIM TRIM_EN IBIAS COMP VBAT VDIG VSS comparator
 
 * CORE
 xcore ANT TX RX TXS RXS TXSH RXSH VG IREP VREP VBAT VSS siatra_core
+
+* The drawn core's deep n-well junctions, with the kit's cards on its inner nets
+* (xcore.NET). Magic writes them as fixed capacitors from its own table, which the
+* core's extraction leaves out; layout/junctions.py writes this file from the GDS.
+.include ../build/layout/core_junctions.spice
 
 * WIRE LOADS (estimates until the top level is drawn)
 * About 300 um of met2 for each gate line and for VG_ON's run to the drivers

@@ -15,7 +15,7 @@ post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
 
 F0 = 2e9
-LEVELS = [-5, -2, 0, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16]
+LEVELS = [-5, -2, 0, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22]
 GAIN_DB = -1.2
 P1DB_TRUE = 11.3
 HD2_TRUE = -60.0
@@ -40,12 +40,12 @@ def write_level(folder, index, columns):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0)):
+def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0), conduction=(1e-5, 1e-4), compress=True, sidewall=0.0):
     t = window()
     w = 2 * math.pi * F0
     for index, pin in enumerate(LEVELS):
         source_peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
-        pout = pin + GAIN_DB - compression_db(pin)
+        pout = pin + GAIN_DB - (compression_db(pin) if compress else 0.0)
         ant_peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
         h2 = ant_peak * 10 ** (HD2_TRUE / 20)
         ant = ant_peak * np.sin(w * t) + h2 * np.sin(2 * w * t)
@@ -67,6 +67,15 @@ def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0)):
         for k in range(1, 5):
             columns[f"ig_{k}"] = 1e-4 * np.cos(w * t)
             columns[f"iv_{k}"] = 1e-4 * np.cos(w * t)
+        # channel currents of the off devices: conduction[0] peak in the RX series stack
+        for k in range(1, 5):
+            columns[f"rs_i{k}"] = conduction[0] * np.sin(w * t)
+            columns[f"ts_i{k}"] = 0.1 * conduction[0] * np.sin(w * t)
+        for k in range(1, 5):
+            columns[f"igs_{k}"] = 0.2e-4 * np.cos(w * t)
+        columns["igs_3"] = columns["igs_3"] + 1e-6 * esd_scale[0]
+        columns["igs_1"] = columns["igs_1"] + 1e-6 * sidewall
+        columns["ig_2"] = conduction[1] / 1e-4 * columns["ig_2"]
         columns["ig_4"] = columns["ig_4"] + 2e-6 * esd_scale[0]
         columns["iv_1"] = columns["iv_1"] - 2e-6 * esd_scale[1]
         write_level(folder, index, columns)
@@ -76,8 +85,7 @@ def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0)):
 
 def test_p1db_of_a_known_curve(tmp_path):
     synthetic_run(tmp_path)
-    figures, pin, pout, reached = post.measure(str(tmp_path))
-    assert reached
+    figures, pin, pout, limiter = post.measure(str(tmp_path))
     assert figures["p1db_dbm"] == pytest.approx(P1DB_TRUE, abs=0.25)
     assert figures["gain_ss_db"] == pytest.approx(abs(GAIN_DB), abs=0.1)
     assert pin[0] == pytest.approx(-5.0, abs=0.01)
@@ -100,7 +108,39 @@ def test_p1db_fit_alone():
 def test_p1db_not_reached_is_flagged():
     pin = np.array(LEVELS, float)
     point, _, top, reached = post.p1db(pin, pin - 1.0)
-    assert not reached and point == 16 and top == pytest.approx(0.0)
+    assert not reached and point == 22 and top == pytest.approx(0.0)
+
+
+def test_p1db_not_reached_fails(tmp_path):
+    synthetic_run(tmp_path, compress=False)
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path))
+
+
+# SWING SHARES AND WHAT COMPRESSES FIRST
+
+def test_even_stack_shares(tmp_path):
+    synthetic_run(tmp_path)
+    figures, *_ = post.measure(str(tmp_path))
+    # RX series: four equal quarters of ANT, the stack's swing ANT - RX = 0.98 ANT
+    assert figures["share_rx_series_m2_pct"] == pytest.approx(25 / 0.98, rel=1e-3)
+    assert figures["share_tx_shunt_m1_pct"] == pytest.approx(25.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale, largest, smallest", [((1.6, 1.0), 40 / 0.98, 10 / 0.98), ((1.0, 1.6), 38 / 0.98, 10 / 0.98)])
+def test_share_worst_both_orders(tmp_path, scale, largest, smallest):
+    synthetic_run(tmp_path, stress_scale=scale)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["off_share_max_pct"] == pytest.approx(largest, rel=1e-3)
+    assert figures["off_share_min_pct"] == pytest.approx(smallest, rel=1e-3)
+
+
+@pytest.mark.parametrize("conduction, limiter", [((5e-3, 1e-4), "off stack rx_series"), ((1e-5, 5e-3), "esd string gnd")])
+def test_limiter_both_orders(tmp_path, conduction, limiter):
+    synthetic_run(tmp_path, conduction=conduction)
+    figures, _, _, found = post.measure(str(tmp_path))
+    assert found == limiter
+    assert figures["peak_rx_series_ma_at_p1db"] == pytest.approx(1e3 * conduction[0], rel=0.01)
 
 
 def test_capacitive_sine_gives_no_conduction():
@@ -147,6 +187,13 @@ def test_esd_worst_both_orders(tmp_path, scale, expected):
     synthetic_run(tmp_path, esd_scale=scale)
     figures, *_ = post.measure(str(tmp_path))
     assert figures["esd_cond_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_sidewall_current_counts(tmp_path):
+    # the ground string's first diode conducts through its sidewall diode alone
+    synthetic_run(tmp_path, esd_scale=(0.1, 0.1), sidewall=5.0)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["esd_cond_ua"] == pytest.approx(5.0, rel=1e-3)
 
 
 # MISSING OR GARBLED INPUT

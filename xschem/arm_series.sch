@@ -9,7 +9,8 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=G}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=VBAT}
 C {iopin.sym} -400 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=480 nf=100 ad=69.6 as=70.99 pd=509 ps=519.2 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=480 nf=100 ad=79.2 as=80.592 pd=513 ps=523.18 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ad, as, pd, ps of the drawn fingers; nrd, nrs the model default 0.14/W} 240 -75 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=N1}
@@ -34,16 +35,8 @@ C {sky130_fd_pr/res_high_po.sym} 500 150 0 0 {name=RDN1 W=0.35 L=217.7 model=res
 C {lab_pin.sym} 500 120 0 0 {name=l14 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 500 180 0 0 {name=l15 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 480 150 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {deep n-well to VBAT, floated} 540 105 0 0 0.2 0.2 {}
-C {devices/diode.sym} 200 250 2 0 {name=DPW1 model="jpw2dn pj=146" area=563}
-C {lab_pin.sym} 200 280 0 0 {name=l17 sig_type=std_logic lab=BD1}
-C {lab_pin.sym} 200 220 0 0 {name=l18 sig_type=std_logic lab=DN1}
-T {p-well 64 x 8.8 um (estimate)} 240 205 0 0 0.2 0.2 {}
-C {devices/diode.sym} 400 250 2 0 {name=DSUB1 model="jps2dn pj=162" area=870}
-C {lab_pin.sym} 400 280 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 220 0 0 {name=l20 sig_type=std_logic lab=DN1}
-T {deep n-well 68 x 12.8 um (estimate)} 440 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=480 nf=100 ad=69.6 as=70.99 pd=509 ps=519.2 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {deep n-well to VBAT, floated; its junctions come from the layout} 540 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=480 nf=100 ad=79.2 as=80.592 pd=513 ps=523.18 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l21 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 680 0 0 0 {name=l22 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 720 30 0 1 {name=l23 sig_type=std_logic lab=N2}
@@ -64,13 +57,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 150 0 0 {name=RDN2 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 1000 120 0 0 {name=l34 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1000 180 0 0 {name=l35 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 980 150 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 700 250 2 0 {name=DPW2 model="jpw2dn pj=146" area=563}
-C {lab_pin.sym} 700 280 0 0 {name=l37 sig_type=std_logic lab=BD2}
-C {lab_pin.sym} 700 220 0 0 {name=l38 sig_type=std_logic lab=DN2}
-C {devices/diode.sym} 900 250 2 0 {name=DSUB2 model="jps2dn pj=162" area=870}
-C {lab_pin.sym} 900 280 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 220 0 0 {name=l40 sig_type=std_logic lab=DN2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=480 nf=100 ad=69.6 as=70.99 pd=509 ps=519.2 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=480 nf=100 ad=79.2 as=80.592 pd=513 ps=523.18 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 0 0 0 {name=l42 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=N3}
@@ -91,13 +78,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 150 0 0 {name=RDN3 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 1500 120 0 0 {name=l54 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 1500 180 0 0 {name=l55 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 1480 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 1200 250 2 0 {name=DPW3 model="jpw2dn pj=146" area=563}
-C {lab_pin.sym} 1200 280 0 0 {name=l57 sig_type=std_logic lab=BD3}
-C {lab_pin.sym} 1200 220 0 0 {name=l58 sig_type=std_logic lab=DN3}
-C {devices/diode.sym} 1400 250 2 0 {name=DSUB3 model="jps2dn pj=162" area=870}
-C {lab_pin.sym} 1400 280 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 220 0 0 {name=l60 sig_type=std_logic lab=DN3}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M4 L=0.15 W=480 nf=100 ad=69.6 as=70.99 pd=509 ps=519.2 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M4 L=0.15 W=480 nf=100 ad=79.2 as=80.592 pd=513 ps=523.18 nrd=0.0002917 nrs=0.0002917 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l61 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1680 0 0 0 {name=l62 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 1720 30 0 1 {name=l63 sig_type=std_logic lab=B}
@@ -118,12 +99,6 @@ C {sky130_fd_pr/res_high_po.sym} 2000 150 0 0 {name=RDN4 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 2000 120 0 0 {name=l74 sig_type=std_logic lab=DN4}
 C {lab_pin.sym} 2000 180 0 0 {name=l75 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 1980 150 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 1700 250 2 0 {name=DPW4 model="jpw2dn pj=146" area=563}
-C {lab_pin.sym} 1700 280 0 0 {name=l77 sig_type=std_logic lab=BD4}
-C {lab_pin.sym} 1700 220 0 0 {name=l78 sig_type=std_logic lab=DN4}
-C {devices/diode.sym} 1900 250 2 0 {name=DSUB4 model="jps2dn pj=162" area=870}
-C {lab_pin.sym} 1900 280 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 220 0 0 {name=l80 sig_type=std_logic lab=DN4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=CF1 model=cap_mim_m3_1 W=10.14 L=10.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -280 0 0 {name=l81 sig_type=std_logic lab=A}
 C {lab_pin.sym} 300 -220 0 0 {name=l82 sig_type=std_logic lab=N1}

@@ -156,8 +156,8 @@ C {lab_pin.sym} 1500 690 0 1 {name=l107 sig_type=std_logic lab=TXS}
 C {lab_pin.sym} 1460 720 0 0 {name=l108 sig_type=std_logic lab=tx_onb}
 C {lab_pin.sym} 1500 750 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 720 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {on VG: 10/0.15 p about 0.5k, line low-impedance at RF} 1520 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=Mtxsp L=0.15 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {on VG: 24/0.25 p, 0.4 to 1.1k, line low-impedance at RF; L 0.25 keeps it shut with VDIG below VG_ON (L 0.15 leaks 5 uA, ff, 105 C)} 1520 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=Mtxsp L=0.25 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 1 {name=l111 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1780 720 0 0 {name=l112 sig_type=std_logic lab=tx_onb}
 C {lab_pin.sym} 1820 750 0 1 {name=l113 sig_type=std_logic lab=TXS}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 2140 690 0 1 {name=l115 sig_type=std_logic lab=RXSH}
 C {lab_pin.sym} 2100 720 0 0 {name=l116 sig_type=std_logic lab=tx_onb}
 C {lab_pin.sym} 2140 750 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 720 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 720 0 0 {name=Mrxshp L=0.15 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 720 0 0 {name=Mrxshp L=0.25 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 690 0 1 {name=l119 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2420 720 0 0 {name=l120 sig_type=std_logic lab=tx_onb}
 C {lab_pin.sym} 2460 750 0 1 {name=l121 sig_type=std_logic lab=RXSH}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 220 930 0 1 {name=l123 sig_type=std_logic lab=RXS}
 C {lab_pin.sym} 180 960 0 0 {name=l124 sig_type=std_logic lab=rx_onb}
 C {lab_pin.sym} 220 990 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=Mrxsp L=0.15 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=Mrxsp L=0.25 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 930 0 1 {name=l127 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 500 960 0 0 {name=l128 sig_type=std_logic lab=rx_onb}
 C {lab_pin.sym} 540 990 0 1 {name=l129 sig_type=std_logic lab=RXS}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 860 930 0 1 {name=l131 sig_type=std_logic lab=TXSH}
 C {lab_pin.sym} 820 960 0 0 {name=l132 sig_type=std_logic lab=rx_onb}
 C {lab_pin.sym} 860 990 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 960 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 960 0 0 {name=Mtxshp L=0.15 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 960 0 0 {name=Mtxshp L=0.25 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 930 0 1 {name=l135 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1140 960 0 0 {name=l136 sig_type=std_logic lab=rx_onb}
 C {lab_pin.sym} 1180 990 0 1 {name=l137 sig_type=std_logic lab=TXSH}

@@ -9,7 +9,8 @@ C {opin.sym} -400 -360 0 0 {name=p2 lab=VREP}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=G}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=VBAT}
 C {iopin.sym} -400 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=24 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=24 nf=5 ad=4.656 as=4.656 pd=30.74 ps=30.74 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ad, as, pd, ps of the drawn fingers; nrd, nrs the model default 0.14/W} 240 -75 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=IREP}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=N1}
@@ -24,16 +25,8 @@ C {sky130_fd_pr/res_high_po.sym} 500 150 0 0 {name=RDN1 W=0.35 L=217.7 model=res
 C {lab_pin.sym} 500 120 0 0 {name=l8 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 500 180 0 0 {name=l9 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 480 150 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {deep n-well to VBAT, floated} 540 105 0 0 0.2 0.2 {}
-C {devices/diode.sym} 200 250 2 0 {name=DPW1 model="jpw2dn pj=32" area=62}
-C {lab_pin.sym} 200 280 0 0 {name=l11 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 200 220 0 0 {name=l12 sig_type=std_logic lab=DN1}
-T {p-well 7 x 8.8 um (estimate)} 240 205 0 0 0.2 0.2 {}
-C {devices/diode.sym} 400 250 2 0 {name=DSUB1 model="jps2dn pj=48" area=141}
-C {lab_pin.sym} 400 280 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 220 0 0 {name=l14 sig_type=std_logic lab=DN1}
-T {deep n-well 11 x 12.8 um (estimate)} 440 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=24 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {deep n-well to VBAT, floated; its junctions come from the layout} 540 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=24 nf=5 ad=4.656 as=4.656 pd=30.74 ps=30.74 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l15 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 680 0 0 0 {name=l16 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 720 30 0 1 {name=l17 sig_type=std_logic lab=N2}
@@ -46,13 +39,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 150 0 0 {name=RDN2 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 1000 120 0 0 {name=l22 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1000 180 0 0 {name=l23 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 980 150 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 700 250 2 0 {name=DPW2 model="jpw2dn pj=32" area=62}
-C {lab_pin.sym} 700 280 0 0 {name=l25 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 700 220 0 0 {name=l26 sig_type=std_logic lab=DN2}
-C {devices/diode.sym} 900 250 2 0 {name=DSUB2 model="jps2dn pj=48" area=141}
-C {lab_pin.sym} 900 280 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 220 0 0 {name=l28 sig_type=std_logic lab=DN2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=24 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=24 nf=5 ad=4.656 as=4.656 pd=30.74 ps=30.74 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 sig_type=std_logic lab=N3}
@@ -65,13 +52,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 150 0 0 {name=RDN3 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 1500 120 0 0 {name=l36 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 1500 180 0 0 {name=l37 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 1480 150 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 1200 250 2 0 {name=DPW3 model="jpw2dn pj=32" area=62}
-C {lab_pin.sym} 1200 280 0 0 {name=l39 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1200 220 0 0 {name=l40 sig_type=std_logic lab=DN3}
-C {devices/diode.sym} 1400 250 2 0 {name=DSUB3 model="jps2dn pj=48" area=141}
-C {lab_pin.sym} 1400 280 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 220 0 0 {name=l42 sig_type=std_logic lab=DN3}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M4 L=0.15 W=24 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M4 L=0.15 W=24 nf=5 ad=4.656 as=4.656 pd=30.74 ps=30.74 nrd=0.005833 nrs=0.005833 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l43 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1680 0 0 0 {name=l44 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 1720 30 0 1 {name=l45 sig_type=std_logic lab=VSS}
@@ -84,13 +65,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 150 0 0 {name=RDN4 W=0.35 L=217.7 model=re
 C {lab_pin.sym} 2000 120 0 0 {name=l50 sig_type=std_logic lab=DN4}
 C {lab_pin.sym} 2000 180 0 0 {name=l51 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 1980 150 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/diode.sym} 1700 250 2 0 {name=DPW4 model="jpw2dn pj=32" area=62}
-C {lab_pin.sym} 1700 280 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 220 0 0 {name=l54 sig_type=std_logic lab=DN4}
-C {devices/diode.sym} 1900 250 2 0 {name=DSUB4 model="jps2dn pj=48" area=141}
-C {lab_pin.sym} 1900 280 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 220 0 0 {name=l56 sig_type=std_logic lab=DN4}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MCL L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0035 nrs=0.0035 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MCL L=0.15 W=40 nf=8 ad=6.6 as=8.05 pd=42.64 ps=53.22 nrd=0.0035 nrs=0.0035 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l57 sig_type=std_logic lab=IREP}
 C {lab_pin.sym} 180 500 0 0 {name=l58 sig_type=std_logic lab=IREP}
 C {lab_pin.sym} 220 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
