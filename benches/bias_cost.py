@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Insertion loss with the arms' gate and body resistors as drawn and times 100.
 
-The copy under build/bias_cost/ takes the arms' R_G and R_B with m = 0.01, which
-multiplies each resistance by 100 and divides its poly-to-substrate capacitance by
-100, so the difference in loss is what the two bias networks cost.
+The copy under build/bias_cost/ takes the arms' R_G and R_B in the drawn core's
+extraction with m = 0.01, which multiplies each resistance by 100 and divides its
+poly-to-substrate capacitance by 100, so the difference in loss is what the two bias
+networks cost.
 """
 import re
 import shutil
@@ -27,9 +28,22 @@ def loss(tree, out):
 
 def main():
     shutil.rmtree(COPY, ignore_errors=True)
-    for part in ("signoff", "spice", "benches"):
+    for part in ("signoff", "spice", "benches", "layout"):
         shutil.copytree(ROOT / part, COPY / part)
-    shutil.copytree(ROOT / "build/netlist", COPY / "build/netlist")
+    for part in ("build/netlist", "build/layout"):
+        shutil.copytree(ROOT / part, COPY / part)
+    path = COPY / "build/layout/siatra_core_own.spice"
+    lines = path.read_text().split("\n")
+    changed = 0
+    for k, line in enumerate(lines):
+        if re.match(r"(?i)^x(tx|rx)_(series|shunt)_xr[gb]\d ", line):
+            lines[k] = line + " m=0.01"
+            changed += 1
+    path.write_text("\n".join(lines))
+    if changed != 32:
+        sys.exit(f"expected 32 gate and body resistors in the four arms, changed {changed}")
+
+    # the schematic the extraction is held to, likewise
     changed = 0
     for cell in ("arm_series", "arm_shunt"):
         path = COPY / f"build/netlist/{cell}.spice"

@@ -44,16 +44,16 @@ ccomp COMP 0 10f
 
 .control
 set num_threads=1
-save v(IREP) v(VBAT) v(xtop.vrep) v(xtop.xcore.xreplica.n1) v(xtop.xcore.xreplica.n2)
-+ v(xtop.xcore.xreplica.n3) v(xtop.xcmp.tail) v(xtop.xcmp.inn_gate)
+save v(IREP) v(VBAT) v(xtop.vrep) v(xtop.xcore.xreplica_n1) v(xtop.xcore.xreplica_n2)
++ v(xtop.xcore.xreplica_n3) v(xtop.xcmp.tail) v(xtop.xcmp.inn_gate)
 tran 20n 12u
 
 * PEAKS
 let vrep_peak_v = vecmax(abs(v(xtop.vrep)))
-let vds_rep1_max_v = vecmax(abs(v(IREP) - v(xtop.xcore.xreplica.n1)))
-let vds_rep2_max_v = vecmax(abs(v(xtop.xcore.xreplica.n1) - v(xtop.xcore.xreplica.n2)))
-let vds_rep3_max_v = vecmax(abs(v(xtop.xcore.xreplica.n2) - v(xtop.xcore.xreplica.n3)))
-let vds_rep4_max_v = vecmax(abs(v(xtop.xcore.xreplica.n3)))
+let vds_rep1_max_v = vecmax(abs(v(IREP) - v(xtop.xcore.xreplica_n1)))
+let vds_rep2_max_v = vecmax(abs(v(xtop.xcore.xreplica_n1) - v(xtop.xcore.xreplica_n2)))
+let vds_rep3_max_v = vecmax(abs(v(xtop.xcore.xreplica_n2) - v(xtop.xcore.xreplica_n3)))
+let vds_rep4_max_v = vecmax(abs(v(xtop.xcore.xreplica_n3)))
 let vds_clamp_max_v = vecmax(abs(v(IREP)))
 let vds_rep_max_v = vds_rep1_max_v
 if vds_rep2_max_v gt vds_rep_max_v

@@ -370,7 +370,21 @@ def device_line(item):
     return " ".join([item["name"], *item["nodes"], model, *(f"{key}={value}" for key, value in item["params"].items())])
 
 
-def build(extracted_text, library, terminal_ohms, top="siatra_core"):
+def strapped(devices, library, top, cells):
+    """Every transistor terminal of each instance of cells must carry a strap."""
+    for line in library[top][1]:
+        item = element(line)
+        if item["model"] not in cells:
+            continue
+        instance = item["name"].lower()
+        for device in devices:
+            if device["name"].startswith(f"{instance}_") and "fet" in device["model"]:
+                for index, terminal in ((0, "d"), (2, "s")):
+                    if device["nodes"][index] != f"{device['name']}_{terminal}":
+                        raise NetlistError(f"{device['name']}.{terminal} carries no strap: the RF path would hold no wiring")
+
+
+def build(extracted_text, library, terminal_ohms, top="siatra_core", rf_cells=("arm_series",)):
     """The simulated netlist, the well capacitors left out [(net, other net, farads)],
     and the ESD diodes' sidewalls left out [(name, anode, cathode, perimeter)]."""
     found = subcircuits(extracted_text)
@@ -407,6 +421,7 @@ def build(extracted_text, library, terminal_ohms, top="siatra_core"):
         words = line.split()
         renamed.append(" ".join([words[0], *(name(w.lower()) for w in words[1:3]), *words[3:]]))
     extra = with_straps(devices, terminal_ohms)
+    strapped(devices, library, top, rf_cells)
     sidewalls = esd_sidewalls(devices)
     body = [device_line(item) for item in devices] + kept + renamed + extra
     text = "\n".join([f"* {top}: Magic's extraction with the drawing's straps (layout/own_extraction.py)",

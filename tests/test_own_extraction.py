@@ -129,3 +129,19 @@ def test_schematic_with_a_d_element_fails():
     found.update(own.subcircuits(TOP))
     with pytest.raises(own.NetlistError):
         own.build(EXTRACTED, found, {}, top="core")
+
+
+def test_rf_path_without_straps_fails():
+    with pytest.raises(own.NetlistError):
+        own.build(EXTRACTED, library(), {}, top="core", rf_cells=("leg",))
+
+
+def test_rf_path_with_one_strap_missing_fails():
+    with pytest.raises(own.NetlistError):
+        own.build(EXTRACTED, library(), {("xleg_xm1", "d"): 0.2}, top="core", rf_cells=("leg",))
+
+
+def test_rf_path_with_its_straps_passes():
+    text, _, _ = own.build(EXTRACTED, library(), {("xleg_xm1", "d"): 0.2, ("xleg_xm1", "s"): 0.1},
+                           top="core", rf_cells=("leg",))
+    assert "Rstrap_xleg_xm1_s" in text

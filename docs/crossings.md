@@ -65,7 +65,7 @@ met.
 | trim ron_err_pct | +2.16 | +2.15 | +4.30 | +2.24 | +4.17 | within 10 |
 | trim arm_err_pct | +3.76 | +3.75 | -1.46 | +3.81 | -1.52 | |
 | arm land_code, spare below, above | 12, 12, 3 | 12, 12, 3 | 4, 4, 11 | 12, 12, 3 | 4, 4, 11 | at least 1 each |
-| rf il_db, iso_db | not run | not run | not run | not run | not run | |
+| rf il_db, iso_db | see below | see below | see below | see below | see below | |
 
 At xs_rc_low VG_ON rises 7 mV above its settled value at code 15, after power-up and after
 the step from code 0 (1.804 against 1.797 V); every other crossing and sign-off corner stays
@@ -74,10 +74,23 @@ first stage's slew is smallest at slow and cold. The peak is 176 mV under the ga
 The battery figure is only a limit at 3.3 V and 27 C; it is listed to show the current
 at the ends of the supply range.
 
+## rf on the drawn core
+
+Once the core was drawn and its extraction matched, rf ran at the five crossings on the
+extracted core (L_match 4.7 nH), with `signoff sim benches/crossings.toml rf --corner
+xs_cold_2v5,xs_cold_3v6,xf_hot_2v5,xs_rc_low,xf_rc_high --samples 0 -j 3 --out
+build/crossings_rf`, in 21 s. Every row that rf holds was met.
+
+| figure | xs_cold_2v5 | xs_cold_3v6 | xf_hot_2v5 | xs_rc_low | xf_rc_high | limit |
+|---|---|---|---|---|---|---|
+| code at 25 C | 11 | 11 | 5 | 11 | 5 | |
+| il_db | 0.905 | 0.897 | 1.256 | 0.901 | 1.251 | at most 1.5 |
+| iso_db | 37.50 | 37.34 | 34.55 | 38.14 | 33.81 | at least 30 |
+| rl_db | 23.3 | 24.4 | 23.8 | 25.6 | 23.8 | |
+| rx_shunt_ron_ohm | 21.4 | 21.4 | 36.9 | 21.4 | 36.9 | |
+| r_wire_tx_ohm, r_wire_rx_ohm | 0.703 | 0.703 | 0.703 | 0.703 | 0.703 | at most 1.2 |
+| il_match_db | 0.0001 | 0.0001 | 0.0000 | 0.0001 | 0.0001 | at most 0.05 (tt) |
+
 ## Not run
 
-- rf did not run at any crossing: its deck now probes the series devices' nets of the
-  extracted core (xdut.xcore.xtx_series_xm1_s and others), which the schematic core does
-  not have, and the extraction in the tree did not match its schematic. Insertion loss and
-  isolation at the crossings stay open until rf runs on the drawn core.
 - compression, system, esd and the mismatch run were not part of the set.

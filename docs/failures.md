@@ -125,3 +125,81 @@ vg_on_power_up_peak from the system bench's power-up at every corner.
 ## Icarus's $isunknown on a concatenation
 In the trim logic's reset test, Icarus 13 returned 1 from $isunknown on a concatenation
 of known values. The test checks the reduction XOR of the outputs against 1'bx instead.
+
+## The power-up and code-step overshoot of VG_ON
+VG_ON peaked at 2.06 to 2.10 V after power-up at code 15, past the nfet_01v8 gate
+rating: the output stage pulled up with 18 uA into C_DEC while the first stage sat
+saturated, and its input node started from 0 V. Letting the first stage set the slew
+alone still overshot by 21 to 94 mV at tt, and a clamp on the output stage's input
+alone, with the 18 uA pull-up, overshot by 52 mV at ss_cold; a 36 uA pull-up still let
+the 0-to-15 step overshoot by 17 mV there. The buffer now slews at about 0.55 V/us set
+by its first stage (4 uA into Cc), pulls up with 48 uA, and a native follower holds
+the output stage's input just below its operating point while the loop is out of range.
+VG_ON then approaches its code from below at every corner (bench vg_settle).
+
+## A thick-oxide triode Rz starved at ss_cold
+The first bias-tracking Rz was a g5v0d10v5 device behind two stacked diodes, which
+needed 2.4 V with body effect and left its current source 0.1 V at 2.5 V and -40 C.
+The triode device and its diode are native nfet_05v0_nvt.
+
+## The gate-line drivers leaked VG_ON away at low VDIG
+At ff, 105 C, VBAT 2.5 V and VDIG 1.62 V (a crossing), the off gate-line PMOS, 10/0.15,
+saw 0.18 V of source-gate voltage and leaked 5.1 uA each from VG_ON, and the buffer's
+loop gain at code 15 fell to 12 to 31 dB. The drivers are 24/0.25: 1 nA there.
+
+## The benches fed different bias currents
+Some decks fed IBIAS 1 uA plus 10 Mohm from VBAT, others 1 uA with 10 Mohm to ground,
+so the phase-margin row ran with a quarter more bias than the macro gets. Every deck
+now feeds 1 uA net into the pin.
+
+## The schematic's nrd and nrs moved the trim
+Setting nrd = nrs = 0 in the arm schematics ("extraction writes none") moved the tt
+trim from code 7 to 5, since the kit's model then takes its default of 0.14/W with a
+sheet near 460 ohm, about 15% of R_on. The schematics keep 0.14/W, which is what the
+extracted fingers get.
+
+## A second GDS write in one Magic run broke the resistors
+Writing a second GDS in one Magic session dropped or garbled the rpm layer (86/20) of
+res_high_po cells that the first write had written; LVS then saw res_generic_po and
+extraction failed. layout/siatra_core.tcl writes one GDS, the core's.
+
+## Bent resistors extracted short
+A bent res_high_po extracts as nx times the segment length less (4.29 - 0.13 nx) um,
+and lengths off the 0.01 um grid came out up to 0.7 um long; RPROT missed LVS by 1.7%.
+The arms' script computes each segment from that rule, rounded to 0.01 um.
+
+## The rail ESD string was sized by a hand estimate
+Taking 0.85 V a diode at 0.67 A, ten 0.45 x 17 um stripes a diode looked enough for
+1 kV; the kit's p+/n-well card drops 1.0 to 1.1 V there, and ANT read 6.61 V at tt and
+7.10 V at ss_cold against 6.2 and 6.45 V. Each rail diode is 50 stripes now (1745 um of
+perimeter, 0.065 ohm): 5.69 V and 6.24 V. Four diodes to VBAT do not reach 2 kV, so ANT
+is stated at 1 kV.
+
+## The plain diode cards' series resistance is lost
+The kit writes rs_int as 981e-12 (600e-12 for p+/n-well) on areas in um2, so the plain
+cards carry about 1e-11 ohm, and the first ESD bench read -3.96 V at the peak current
+instead of -6.88 V. The esd bench sets each diode's series resistance from the kit's
+ESD card, 113.2 ohm um over its perimeter, with altermod; inside a let, the loop's
+variable must be written {$k} for ngspice to substitute it.
+
+## The sidewall-free ground string undercounted conduction
+With perim = 0, the n+/p-well diodes lose their sidewall current too, which ngspice
+scales with temperature as if n were 1: at 105 C it is about 7 times the area current
+of these stripes, so conduction read about 8 times low. The drawn core carries each
+ground-string diode with perim = 0 in its extraction, and spice/siatra_top.spice
+carries the sidewall beside it: its capacitance, which follows the corner, and its
+current through the jpw2nd_sw card (spice/dnw_junctions.spice).
+
+## The ANT bus was drawn over the arms
+The first core ran its ANT bus from y = 106 to 124 um, over the tops of the arms,
+since the bus procedure's arguments were passed as x0 y0 y1 x1. LVS still matched,
+because the metal4 and metal5 it crossed there were on ANT or empty; Magic's and
+KLayout's metal4 spacing rules caught it at the bus's corners.
+
+## Deep n-well junctions from Magic's table were half the kit's
+Magic writes each deep n-well's junctions as fixed capacitors from its tech table, 120
+aF/um2 and no perimeter. For a series arm's device that is 49 fF p-well to deep n-well
+and 73 fF to the substrate; the kit's cards give 103 and 86 fF at the 3.3 V they sit
+at, and 187 and 146 fF at 0 V. The core's extraction leaves Magic's well capacitors
+out and siatra_top carries the kit's cards on the core's inner nets (layout/
+junctions.py, build/layout/junctions.txt).
