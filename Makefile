@@ -80,3 +80,8 @@ CROSSING_FLAGS ?=
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 $(CROSSING_FLAGS) --out build/crossings
+
+# The drawn core as a picture for the docs, from its GDS (KLayout's Python module)
+.PHONY: layout-png
+layout-png: build/layout/siatra_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/siatra_core.gds docs/siatra_core.png --cell siatra_core --width 1000

@@ -1,7 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before design by reading and hand calculation. Each case
+The plan was reviewed twice before design by reading and hand calculation, and the first
+circuit once more at the schematic level (DR-12 to DR-17). Each case
 below failed the plan as first written; the fix was made in the plan or the design,
 and no limit was eased. The results of the tests named here are in docs/review.md.
 
@@ -60,8 +61,32 @@ and no limit was eased. The results of the tests named here are in docs/review.m
    * - The insertion-loss row can pass on an extraction without wire and via resistance: 0.6 ohm at each of eight terminals adds about 0.37 dB at ss_hot that no check sees
      - high
      - the core layout's extraction must carry wire and via resistance, and its check must fail when the ANT-to-TX path holds none
-     - not built: the rule is part of the core layout's pending item
+     - layout/own_extraction.py refuses a path without straps (tests/test_own_extraction.py); rows wire_r_ant_tx, wire_r_ant_rx
    * - A trim with the tester's VREF leaves the bandgap's error untrimmed: 3% low VREF is one code, about 6% of R_on, at a fast part
      - medium
      - the chip's own bandgap and bias block supply VREF and IBIAS during the trim
      - docs/trim_procedure.md; every bench trims and operates from the same VREF source, as the procedure now makes true
+   * - DR-12: VG_ON peaks at 2.06 to 2.10 V after power-up at code 15, past the 1.98 V gate rating
+     - high
+     - the buffer's first stage sets the slew, a 48 uA pull-up, and a native clamp on the output stage's input
+     - bench vg_settle; row vg_on_power_up_peak
+   * - DR-13: the system bench read the TX loss at ss while VG_ON was 4 to 6 codes high
+     - medium
+     - windows open only once VG_ON is within 2 mV of its settled value
+     - bench system; row vg_on_settled_at_windows
+   * - DR-14: the phase-margin row ran with 1.24 uA of bias; the margin falls to 58 deg at 0.62 uA
+     - medium
+     - one IBIAS convention (1 uA net into the pin); Rz a triode device biased from the same mirror
+     - buffer_loop at IBIAS 0.7, 1.0 and 1.3 uA; row buffer_phase_margin
+   * - DR-15: the antenna strings give way near 100 to 400 V HBM, and the rail path needs a chip clamp nobody names
+     - high
+     - ANT stated at 1 kV; diodes sized by perimeter, the rail string's to 1745 um each; the clamp named in docs/esd.md
+     - bench esd; row esd_ant_voltage
+   * - DR-16: extraction adds wiring resistance, changes the deep n-well junctions and stalls on the ground string's sidewalls
+     - high
+     - straps from the drawing in the simulated path; the kit's junction cards on the core's inner nets; sidewalls carried beside perim = 0 diodes; L_match retuned to 4.7 nH
+     - rows wire_r_ant_tx, wire_r_ant_rx; build/layout/junctions.txt; compression at every corner
+   * - DR-17: P1dB was the sweep's top, with no measured point
+     - medium
+     - sweep to +27 dBm; a sweep that never compresses fails; the limiter is printed
+     - compression; row input_p1db

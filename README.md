@@ -50,48 +50,75 @@ The tester's steps and pin states are in docs/trim_procedure.md.
 
 ## Results
 
+The core (both arms of each side, the antenna ESD strings and the replica) is drawn by
+layout/siatra_core.tcl and every bench simulates its extraction: Magic's, with the drawing's
+strap and via resistance at each transistor terminal of the arms and the replica, and with the
+kit's junction cards for the deep n-wells and the ground string's diode sidewalls
+(layout/own_extraction.py, layout/junctions.py). The gate-bias generator, drivers and
+comparator are schematics (xschem netlists with estimated wire loads to the core), which is
+why signoff labels each row "met on the schematic". L_match is 4.7 nH, tuned once at tt on
+the extracted core.
+
 | row | limit | value (worst) | corner | source | run |
 |---|---|---|---|---|---|
-| insertion loss ANT to TX, 2 GHz, TX mode | at most 1.5 dB | 1.06 dB (0.69 to 1.06) | ff_hot | schematic | rf |
-| isolation ANT to RX, 2 GHz, TX mode | at least 30 dB | 39.1 dB (39.1 to 42.7) | ff_hot | schematic | rf |
-| input 1 dB compression, 2 GHz, TX mode | at least +10 dBm | above +16 dBm, the sweep's top (at most 0.02 dB of compression there) | every corner | schematic | compression |
-| second harmonic at +5 dBm (stretch) | below -50 dBc | -59.4 dBc (-63.2 to -59.4) | ff_hot | schematic | compression |
-| mode change, edge to loss within 0.1 dB | at most 2 us | 0.243 us (0.203 to 0.243) | ss_hot | schematic | mode_change |
-| battery current, 3.3 V, 27 C, each mode, after power-up | at most 120 uA | 37.6 uA (37.5 to 37.6) | tt | schematic | battery |
-| replica on-resistance after trim, 25 C | within 10% | +4.35% (+2.16 to +4.35) | ff_hot | schematic | trim |
-| replica on-resistance after trim, 30 mismatch samples | within 10% | +5.71% (-0.55 to +5.71) | tt | schematic | trim |
-| buffer phase margin, codes 0 and 15, lines charged and idle | at least 60 deg | 71.5 deg (71.5 to 89.1) | ff_hot | schematic | buffer_loop |
-| whole circuit at tt: trims, switches, passes 2 GHz | at most 2.0 dB | 0.792 dB (TX and RX mode) | tt | schematic | system |
-| whole circuit at every corner | at most 2.0 dB | 1.061 dB (0.651 to 1.061) | ff_hot | schematic | system |
+| insertion loss ANT to TX, 2 GHz, TX mode | at most 1.5 dB | 1.254 dB (0.905 to 1.254) | ff_hot | extracted core | rf |
+| isolation ANT to RX, 2 GHz, TX mode | at least 30 dB | 34.41 dB (34.41 to 37.50) | ff_hot | extracted core | rf |
+| input 1 dB compression, 2 GHz, TX mode | at least +10 dBm | +22.90 dBm (+22.90 to +24.65), set by the ground ESD string | ss_hot | extracted core | compression |
+| second harmonic at +5 dBm (stretch) | below -50 dBc | -60.7 dBc (-65.6 to -60.7) | ff_hot | extracted core | compression |
+| mode change, edge to loss within 0.1 dB | at most 2 us | 0.240 us (0.202 to 0.240) | ss_hot | extracted core | mode_change |
+| battery current, 3.3 V, 27 C, each mode, after power-up | at most 120 uA | 63.5 uA | tt | extracted core | battery |
+| replica on-resistance after trim, 25 C | within 10% | +3.53% (+1.64 to +3.53) | tt | extracted core | trim |
+| replica on-resistance after trim, 30 mismatch samples | within 10% | +5.18% (+0.03 to +5.18) | tt | extracted core | trim |
+| buffer phase margin, IBIAS 0.7 to 1.3 uA, codes 0 and 15, lines charged and idle | at least 60 deg | 82.2 deg (82.2 to 98.5) | ss_cold | schematic | buffer_loop |
+| whole circuit at tt: trims, switches, passes 2 GHz | at most 2.0 dB | 1.018 dB (TX and RX mode) | tt | extracted core | system |
+| whole circuit at every corner | at most 2.0 dB | 1.274 dB (0.938 to 1.274) | ff_hot | extracted core | system |
 | model insertion loss against the transistors | within 0.2 dB | not built (signoff/pending) | | | |
 | trim logic bench, reset test, flow slack and violations | 0 failures, no unknown output, no negative slack, 0 violations | not built (signoff/pending); the Icarus bench of tests/rtl/ passes 668 checks | | | |
 
-The project's own rows, each a case of the design review:
+The project's own rows, each a case of the design reviews:
 
 | row | limit | value (worst) | corner | source | run |
 |---|---|---|---|---|---|
-| series arm codes to spare below its landing code, 25 C | at least 1 | 4 (lands at 4) | ff_hot | schematic | arm |
-| series arm codes to spare above its landing code, 25 C | at least 1 | 3 (lands at 12) | ss_cold | schematic | arm |
-| trim with IREP open is flagged | trim_fail = 1 | 1 | tt | schematic | trim_open |
-| IREP at 8 V compliance before VBAT: replica device Vds | at most 1.98 V | 1.56 V | tt | schematic | irep_first |
-| IREP at 8 V compliance before VBAT: comparator gate | at most 5.5 V | 3.10 V | tt | schematic | irep_first |
-| VG_ON step error against 40 mV, codes 0 to 15 | at most 5 mV | 0.073 mV (0.056 to 0.073) | ff_hot | schematic | vg_code |
-| VG_ON peak during power-up (nfet_01v8 gate rating) | at most 1.98 V | 1.84 V (1.71 to 1.84) | ss_hot | schematic | system |
+| series arm codes to spare below its landing code, 25 C | at least 1 | 4 | ff_hot | schematic arm | arm |
+| series arm codes to spare above its landing code, 25 C | at least 1 | 3 | ss_cold | schematic arm | arm |
+| trim with IREP open is flagged | trim_fail = 1 | 1 | tt | extracted core | trim_open |
+| IREP at 8 V compliance before VBAT: replica device Vds | at most 1.98 V | 0.87 V | tt | extracted core | irep_first |
+| IREP at 8 V compliance before VBAT: comparator gates | at most 5.5 V | 3.05 V | tt | extracted core | irep_first |
+| VG_ON step error against 40 mV, codes 0 to 15 | at most 5 mV | 0.067 mV | ff_hot | schematic | vg_code |
+| VG_ON peak over 25 us after power-up and after a code step | at most 1.98 V | 1.799 V | ss_cold | schematic | vg_settle |
+| VG_ON within 2 mV of settled at each 2 GHz window | at most 2 mV | 0.11 mV | ff_hot | extracted core | system |
+| ANT at the 1 kV HBM peak (0.67 A) each way, margin to the arms' oxide limit | at least 0 V | 0.21 V (0.21 to 1.45) | ss_cold | schematic strings, kit ESD cards | esd |
+| strap and via resistance, ANT to TX and ANT to RX | 0.1 to 1.2 ohm | 0.703 ohm each | every corner | extracted core | rf |
+| TX-mode and RX-mode path losses against each other | at most 0.05 dB | 0.0001 dB | tt | extracted core | rf |
+| each off device's share of its stack's swing at +10 dBm | 20 to 30% | 23.7 to 27.6% | ss_cold, ff_hot | extracted core | compression |
+| drawn core alone: ANT to TX and ANT to RX on-resistance at VG 1.8 V (signoff/siatra_core.toml) | at most 12.2 ohm | 9.10 ohm (6.35 to 9.10) | ss_hot | extracted core | core_ron |
 
-Every figure above comes from one whole `signoff run signoff/siatra.toml`, the one that
-`.ci/run` makes on a clean clone of this tree (its report is
-build/signoff/siatra/spec/table.md), on the schematic: xschem netlists
-with estimated wire loads, no layout drawn yet. The trim codes that the search finds at
-25 C are 7 (tt), 10 (ss_cold, ss_hot) and 4 (ff_hot); the rf and system benches print
-the same code at each corner. Each row can be rerun alone with
-`make sim BENCH=NAME CORNER=CORNER`. Rows that the specification holds on the extracted
-core are met on the schematic and stay open in signoff/pending until the core is drawn.
+Every figure above comes from one whole `signoff run signoff/siatra.toml` (its report is
+build/signoff/siatra/spec/table.md), the run that `.ci/run` makes on a clean clone of this
+tree; the ESD row's figures are from single `signoff sim` runs of bench esd at each corner.
+The trim codes that the search finds at 25 C are 8 (tt), 11 (ss_cold, ss_hot) and 5
+(ff_hot); rf, system and trim print the same code at each corner. Each row can be rerun alone
+with `make sim BENCH=NAME CORNER=CORNER`. signoff/siatra_core.toml holds the drawn core to
+DRC (KLayout and Magic), LVS against spice/siatra_core.spice, the project's extraction and
+its own row; it passes.
 
-No block biases itself: the buffer and the comparator take their current from IBIAS.
-The system bench ramps VBAT, VDIG, VREF and IBIAS from 0 V at every corner before the
-trim and before use, so the whole circuit's power-up is part of function_corners. The
-buffer's output slews up at about 0.45 V/us and overshoots its code before it settles,
-about 6 us after the supplies; the row vg_on_power_up_peak holds that overshoot.
+The drawn core is 137,000 um2 (docs/siatra_core.png, made by `make layout-png`). Each side's
+series arm is a column of four 480 um devices at 30 um pitch, each in its own deep n-well,
+with full-width metal2 and metal3 sheets between them and each feed-forward capacitor in the
+gap of the node it serves; the TX side mirrors the RX side about the replica, which has the
+series devices' fingers, straps and pitch. The ANT bus (metal4 and metal5) joins the two
+series arms over the row, and the ESD strings sit above it. The path from the ANT pin to the
+TX pin holds 0.70 ohm of straps and vias: 0.49 ohm in the arm, the rest in the buses.
+
+No block biases itself: the buffer and the comparator take their current from IBIAS. The
+buffer's first stage sets its slew at about 0.5 V/us, and a clamp keeps its output stage
+biased while it slews, so VG_ON approaches its code from below, without overshoot, at
+power-up and at a code step. It is within 2 mV of its settled value 4 to 6 us after the
+supplies start (bench vg_settle), and the row vg_on_power_up_peak holds its peak over 25 us
+or more.
+
+ANT is rated at 1 kV HBM. The rail string ends on VBAT, so the chip needs a VBAT-VSS clamp
+that holds about 1 V plus 1 ohm at 0.67 A; docs/esd.md gives the integration notes.
 
 ## Sign-off
 
@@ -105,16 +132,21 @@ signoff/pending, which CI prints; a release is not cut while that list holds a r
 ## Building and testing
 
 The tools are those of the machine: ngspice 45 with XSPICE d_cosim and Icarus
-Verilog's libvvp, xschem, Icarus Verilog, the sky130A kit under $PDK_ROOT, and
-signoff. Python 3 with numpy and pytest runs the measurements and their tests.
+Verilog's libvvp, xschem, Magic, Icarus Verilog, the sky130A kit under $PDK_ROOT, KLayout's
+Python module ($PYTHON_EXE), and signoff. Python 3 with numpy and pytest runs the
+measurements and their tests.
 
 | command | what it does |
 |---|---|
 | `make netlist` | netlists each leaf cell from xschem/ into build/netlist/ |
 | `make rtl` | builds the trim logic for d_cosim (build/rtl/siatra_trim_cosim.vvp) |
-| `make test` | builds both, then runs the tests: `python3 -m pytest -q tests` |
+| `make layout` | draws siatra_core with Magic (build/layout/siatra_core.gds) |
+| `make extract` | Magic's extraction of the core, then the simulated netlist and junctions (build/layout/) |
+| `make test` | builds all of these, then runs the tests: `python3 -m pytest -q tests` |
 | `make sim BENCH=rf CORNER=tt` | one bench at one corner, while designing |
 | `make bias-cost` | recorded run: the loss that the arms' gate and body resistors cost at ss_hot |
+| `make crossings` | recorded run: each block's shortest bench at the crossings of the ranges (docs/crossings.md) |
+| `make layout-png` | the drawn core as docs/siatra_core.png |
 | `make signoff` | `signoff run signoff/siatra.toml` |
 | `bash .ci/run` | what CI runs: install, build, test, sign off, print signoff/pending |
 
@@ -123,10 +155,11 @@ signoff. Python 3 with numpy and pytest runs the measurements and their tests.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one schematic a cell, with each size's reason beside the device |
+| layout/ | the core's Magic script (siatra_core.tcl with the arms' and ESD strings' drawing procedures), the extraction and junction scripts, the layout picture |
 | spice/ | siatra_core and siatra_top (hand-written), the matching inductor, the deep n-well junction cards |
 | rtl/ | siatra_trim and its d_cosim wrapper |
 | benches/ | ngspice decks and their Python measurements |
 | tests/ | pytest tests of the measurements and the trim logic (tests/rtl/ holds the Icarus bench) |
-| signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| docs/ | design failures, the review record, the trim procedure |
+| signoff/ | the sign-off configurations (siatra.toml, siatra_core.toml), the locked limits copy and the open items |
+| docs/ | design failures, the review record, the trim procedure, the ESD notes, the crossings, the layout picture |
 | doc/ | the design review of the plan |

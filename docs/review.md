@@ -27,3 +27,38 @@ while this tree was built, unless the line says otherwise. The CI run
 |---|---|---|
 | The insertion-loss row can pass on an extraction without wire and via resistance | not built: the core is not drawn yet; the rule is part of the core layout's open item in signoff/pending | open |
 | A trim with the tester's VREF leaves the bandgap's error untrimmed | docs/trim_procedure.md (the chip's bandgap and bias block supply VREF and IBIAS during the trim); a recorded trim run at ff, 25 C, with VREF 3% low (the trim deck of bench trim with its VREF source at 1.164 V, run by hand once) | with VREF 1.200 V the search lands at code 4 and the arm reads 7.39 ohm; with 1.164 V during both trim and use it lands at code 5 and the arm reads 7.41 ohm. Trimmed at 1.200 V and used at 1.164 V, VG_ON falls from 1.36 V to 1.32 V, where the arm bench reads 7.70 ohm at ff, 25 C (4% above the trimmed value) |
+
+## Review of the first circuit
+
+The first circuit was reviewed at the schematic level (DR-12 to DR-17), and the core was
+then drawn. Unless a line says otherwise, figures come from single-bench `signoff sim`
+runs on the extracted core (layout/siatra_core.tcl, Magic's extraction with the drawing's
+straps, build/layout/siatra_core_own.spice), with L_match at 4.7 nH. The DR-12 to DR-14
+figures at ss_cold, ss_hot and ff_hot come from runs on the core's schematic made while
+the core was being drawn; the gate-bias path does not pass through the core.
+
+| finding | what shows it | result |
+|---|---|---|
+| DR-12 VG_ON overshoots the gate rating at power-up | bench vg_settle: VG_ON's peak over 30 us after power-up at code 15 and at the landing code, and over 25 us after steps from code 0 to 15 and to the landing code; row vg_on_power_up_peak | 1.7973 to 1.7987 V at the four corners (was 2.01 to 2.10 V), 1.7975 V at tt extracted; at the crossings 1.804 V at worst (ss with low res and cap, 7 mV over its settled value) |
+| DR-13 function_corners took the loss before VG_ON settled | system bench: windows at 16 us (TX) and 26 us (RX), VG_ON printed at each against its settled value (system_dc.sp); row vg_on_settled_at_windows | VG_ON within 0.03 mV at every corner on the schematic, 0.1 mV at tt extracted; TX and RX losses agree within 0.002 dB at every corner (1.017 and 1.018 dB at tt extracted) |
+| DR-14 phase margin ran with more bias than the macro gets, and fell with IBIAS | every bench feeds IBIAS 1 uA net into the pin; buffer_loop at 0.7, 1.0 and 1.3 uA, codes 0 and 15, lines charged and idle; Rz is a native triode device biased from the same mirror | lowest 82.4 deg (ss_cold, 1.3 uA) over the four corners, 79.0 deg over the crossings, 92.2 deg at tt extracted (was 58 deg at 0.62 uA, ff_hot) |
+| DR-15 the antenna ESD strings carried no ESD current | docs/esd.md; bench esd forces the 1 kV HBM peak (0.67 A) into ANT each way through the kit's diode cards with a series resistance from the kit's ESD card, and a plain chip-level clamp (1.0 V, 1.0 ohm); row esd_ant_voltage | ANT is stated at 1 kV: margin to the arms' oxide limit 0.53 V (tt), 0.21 V (ss_cold), 1.45 V (ss_hot), 1.00 V (ff_hot); 2 kV misses by 0.66 to 0.70 V with four diodes to VBAT. At +10 dBm, extracted, the largest conduction current is 0.16 uA (ss_hot) and the largest forward bias 0.32 V (ss_cold). The VBAT-VSS clamp is an integration requirement in docs/esd.md |
+| DR-16 (a) wiring resistance | strap table written by the drawing (build/layout/straps.tsv), layout/strap_resistance.py, inserted at each device terminal by layout/own_extraction.py; rf prints r_wire_tx_ohm and r_wire_rx_ohm from a DC run through each path; rows wire_r_ant_tx, wire_r_ant_rx | 0.703 ohm a path (0.49 ohm in the arm, 0.21 ohm in the ANT and port buses and vias) against 1.2 ohm |
+| DR-16 (b) deep n-well junctions | layout/junctions.py compares Magic's well capacitors with the kit's cards for the drawn areas (build/layout/junctions.txt); the extraction leaves Magic's out and spice/siatra_top.spice carries the kit's cards on the core's inner nets | a series device's p-well: Magic 49.3 fF, kit 187 fF at 0 V and 103 fF at 3.3 V; its deep n-well to the substrate: Magic 72.5 fF, kit 146 and 86 fF. The shunt's: 17.2 and 29.1 fF against 37.3 and 39.2 fF at 3.3 V. The rail ESD string's n-wells keep Magic's 259 fF each, since the kit's n-well card gives 167 to 220 fF at their 0.8 to 2.5 V of reverse bias (307 fF at 0 V) |
+| DR-16 (c) ground string's sidewall stalls a transient | each n+/p-well diode is extracted with perim = 0; siatra_top carries its sidewall capacitance, which follows the corner, and its sidewall current (jpw2nd_sw) | compression ran to +27 dBm at every corner on the extracted core, 5.9 minutes a corner |
+| DR-16 (d) L_match | rf at tt on the extracted core, L_match 4.5 to 11.65 nH | 4.7 nH: 0.993 dB and 26.5 dB return loss at tt (11.65 nH gave 1.23 dB and 10.9 dB); one value for every corner |
+| DR-17 P1dB was the sweep's top | compression sweeps -5 to +27 dBm, fails when no level reaches 1 dB, and names what conducts most at the first compressed level | +24.1 dBm (tt), +24.7 dBm (ss_cold), +22.9 dBm (ss_hot and ff_hot), from the CI configuration's run; the ground ESD string sets it at each (44 to 75 mA peak, against 0.7 to 5.5 mA in the off stacks, read at tt, ss_cold and ff_hot) |
+| matched stacks | rf prints il_rx_db in RX mode beside il_db; compression prints each off device's share of its stack's peak swing at +10 dBm; rows matched_paths (tt), off_share_max and off_share_min (ss_cold, ff_hot) | TX and RX losses within 0.0001 dB; shares 23.7 to 27.6% (the inter-device wiring, about 100 fF a device, evens the division; the feed-forward grading was not changed) |
+| DR-11 on the drawn core | `make bias-cost`, recorded once: rf at ss_hot with the arms' R_G and R_B as extracted and times 100 | 1.1697 dB against 1.1335 dB: 0.036 dB |
+
+The trim on the extracted core lands at code 8 (tt), 11 (ss) and 5 (ff). The replica reads
++3.5% at tt; the series arm's own resistance at that code, straps included, is 8.17 ohm,
+of which 0.70 ohm is the drawn path's straps and vias, which the replica does not sense and
+the insertion-loss budget carries apart.
+
+The 30-sample mismatch run (bench trim, tt, 25 C, fixed seeds) draws mismatch in every
+transistor and res_high_po of siatra_top, so each sample carries the comparator's input
+offset, the replica's own device spread, and the DAC string's and buffer's offset through
+the logic's search. It does not cover replica-to-arm mismatch from the layout (gradients,
+wiring), mismatch at the slow or fast corners, offset drift between the 25 C trim and use,
+the tester's IREP and VTRIM errors, or the diodes, which have no mismatch cards.
