@@ -203,3 +203,12 @@ and 73 fF to the substrate; the kit's cards give 103 and 86 fF at the 3.3 V they
 at, and 187 and 146 fF at 0 V. The core's extraction leaves Magic's well capacitors
 out and siatra_top carries the kit's cards on the core's inner nets (layout/
 junctions.py, build/layout/junctions.txt).
+
+## Overlapping via2 areas in the ESD strings
+Where a stripe's strap met its spine, two via2 areas overlapped and Magic's GDS output
+cut them into squares off the grid: KLayout flagged about 4,400 via2.1a_b and via2.2
+errors. Each strap's via2 area now stops 0.3 um short of the spine.
+
+## The system bench printed one figure twice
+A measure and an echo under the same name (vbat_v) printed the figure twice, and
+benches/system.py refused the run. The measures were renamed.
