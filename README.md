@@ -94,8 +94,10 @@ The project's own rows, each a case of the design reviews:
 | drawn core alone: ANT to TX and ANT to RX on-resistance at VG 1.8 V (signoff/siatra_core.toml) | at most 12.2 ohm | 9.10 ohm (6.35 to 9.10) | ss_hot | extracted core | core_ron |
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml` (its report is
-build/signoff/siatra/spec/table.md), the run that `.ci/run` makes on a clean clone of this
-tree; the ESD row's figures are from single `signoff sim` runs of bench esd at each corner.
+build/signoff/siatra/spec/table.md), the run that `.ci/run` made on a clean clone of this
+tree with an empty HOME: SIGNOFF OPEN, 24 of 30 rows met and the other six (the model and
+the logic, not built) on signoff/pending, both planted faults caught, and SIGNOFF PASS for
+signoff/siatra_core.toml; 94 tests passed; the whole CI run took 456 s on 8 cores.
 The trim codes that the search finds at 25 C are 8 (tt), 11 (ss_cold, ss_hot) and 5
 (ff_hot); rf, system and trim print the same code at each corner. Each row can be rerun alone
 with `make sim BENCH=NAME CORNER=CORNER`. signoff/siatra_core.toml holds the drawn core to
