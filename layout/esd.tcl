@@ -1,7 +1,4 @@
 namespace eval esd {
-    # cut size, spacing and border of Magic's GDS squares rule per contact layer
-    variable cuts {mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055} \
-                   via2 {0.20 0.20 0.04} via3 {0.20 0.20 0.06}}
     variable stripe_w 0.45
     variable stripe_l 17.0
     variable stripe_pitch 2.11
@@ -10,61 +7,26 @@ namespace eval esd {
 }
 
 # DRAWING PRIMITIVES
-
-proc esd::g {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc esd::at {llx lly urx ury} {
-    box values [esd::g $llx]um [esd::g $lly]um [esd::g $urx]um [esd::g $ury]um
-}
-
-proc esd::rect {layer llx lly urx ury} {
-    esd::at $llx $lly $urx $ury
-    paint $layer
-}
-
-# One contact area, cut into squares on GDS output; returns the number of cuts
-proc esd::vias {type llx lly urx ury} {
-    variable cuts
-    esd::rect $type $llx $lly $urx $ury
-    lassign [dict get $cuts $type] size space border
-    set count 1
-    foreach extent [list [expr {$urx - $llx}] [expr {$ury - $lly}]] {
-        set n [expr {int(floor(($extent - 2 * $border + $space) / ($size + $space) + 1e-6))}]
-        set count [expr {$count * max($n, 1)}]
-    }
-    return $count
-}
+# The arms' (layout/arms.tcl, sourced first): arms::g, at, rect, vias, instance_box, begin
 
 # Metal2 and metal3 sheet joined by a via2 array between x0 and x1 (default: all of it)
 proc esd::sheet {llx lly urx ury {x0 {}} {x1 {}}} {
-    esd::rect metal2 $llx $lly $urx $ury
-    esd::rect metal3 $llx $lly $urx $ury
+    arms::rect metal2 $llx $lly $urx $ury
+    arms::rect metal3 $llx $lly $urx $ury
     if {$x0 eq ""} {
         lassign [list $llx $urx] x0 x1
     }
-    esd::vias via2 [expr {$x0 + 0.1}] [expr {$lly + 0.1}] [expr {$x1 - 0.1}] [expr {$ury - 0.1}]
-}
-
-proc esd::instance_box {name} {
-    select cell $name
-    set result {}
-    foreach value [box values] {
-        lappend result [expr {$value * 0.005}]
-    }
-    select clear
-    return $result
+    arms::vias via2 [expr {$x0 + 0.1}] [expr {$lly + 0.1}] [expr {$x1 - 0.1}] [expr {$ury - 0.1}]
 }
 
 # Places a generated instance with its bounding box's lower-left corner at (x, y)
 proc esd::place {name x y} {
-    lassign [esd::instance_box $name] llx lly
+    lassign [arms::instance_box $name] llx lly
     select cell $name
     move e [expr {round(($x - $llx) / 0.005)}]i
     move n [expr {round(($y - $lly) / 0.005)}]i
     select clear
-    return [esd::instance_box $name]
+    return [arms::instance_box $name]
 }
 
 # DIODE BLOCK
@@ -77,7 +39,7 @@ proc esd::place {name x y} {
 proc esd::diode {name kind nx ny x y} {
     variable stripe_w
     variable stripe_l
-    esd::at 0 0 0 0
+    arms::at 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__diode_${kind}_05v5 $name w $stripe_w l $stripe_l nx $nx ny $ny
     lassign [esd::place $name $x $y] llx lly urx ury
     return [dict create name $name nx $nx ny $ny x0 $llx y0 $lly x1 $urx y1 $ury \
@@ -119,12 +81,12 @@ proc esd::comb {block spine_left spine_right} {
         # RING BARS
         foreach bar $bars {
             lassign $bar bx0 bx1
-            esd::rect metal1 $bx0 [expr {$cy - $half}] $bx1 [expr {$cy + $half}]
+            arms::rect metal1 $bx0 [expr {$cy - $half}] $bx1 [expr {$cy + $half}]
         }
         for {set i 0} {$i < $nx} {incr i} {
             set x [esd::stripe_x $block $i]
             foreach side {-0.65 0.65} {
-                esd::vias mcon [expr {$x + $side - 0.085}] [expr {$cy - $half + 0.1}] \
+                arms::vias mcon [expr {$x + $side - 0.085}] [expr {$cy - $half + 0.1}] \
                     [expr {$x + $side + 0.085}] [expr {$cy + $half - 0.1}]
             }
         }
@@ -140,7 +102,7 @@ proc esd::comb {block spine_left spine_right} {
                     [expr {$first - 0.35}] [expr {[lindex $spine_right 0] - 0.3}]
                 for {set i 0} {$i < $nx} {incr i} {
                     set x [esd::stripe_x $block $i]
-                    dict incr counts inner.via1 [esd::vias via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] \
+                    dict incr counts inner.via1 [arms::vias via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] \
                         [expr {$x + 0.13}] [expr {$y1 - 0.1}]]
                 }
             } else {
@@ -148,7 +110,7 @@ proc esd::comb {block spine_left spine_right} {
                     [expr {[lindex $spine_left 1] + 0.3}] [expr {$last + 0.93}]
                 foreach bar $bars {
                     lassign $bar bx0 bx1
-                    dict incr counts ring.via1 [esd::vias via1 [expr {$bx0 + 0.07}] [expr {$y0 + 0.1}] \
+                    dict incr counts ring.via1 [arms::vias via1 [expr {$bx0 + 0.07}] [expr {$y0 + 0.1}] \
                         [expr {$bx1 - 0.07}] [expr {$y1 - 0.1}]]
                 }
             }
@@ -162,24 +124,24 @@ proc esd::dnwell {block} {
     set margin 1.4
     set box [list [expr {[dict get $block x0] - $margin}] [expr {[dict get $block y0] - $margin}] \
                   [expr {[dict get $block x1] + $margin}] [expr {[dict get $block y1] + $margin}]]
-    esd::at {*}$box
+    arms::at {*}$box
     sky130::deep_nwell_draw
     return $box
 }
 
 # Metal1 onto the li tap ring along a horizontal edge at y, around x
 proc esd::ring_contact {x y} {
-    esd::rect metal1 [expr {$x - 0.6}] [expr {$y - 0.145}] [expr {$x + 0.6}] [expr {$y + 0.145}]
-    esd::vias mcon [expr {$x - 0.5}] [expr {$y - 0.085}] [expr {$x + 0.5}] [expr {$y + 0.085}]
+    arms::rect metal1 [expr {$x - 0.6}] [expr {$y - 0.145}] [expr {$x + 0.6}] [expr {$y + 0.145}]
+    arms::vias mcon [expr {$x - 0.5}] [expr {$y - 0.085}] [expr {$x + 0.5}] [expr {$y + 0.085}]
 }
 
 # Substrate tap onto metal1 at (x, y), 2 um wide
 proc esd::substrate_tap {x y} {
-    esd::at [expr {$x - 1.0}] [expr {$y - 0.085}] [expr {$x + 1.0}] [expr {$y + 0.085}]
+    arms::at [expr {$x - 1.0}] [expr {$y - 0.085}] [expr {$x + 1.0}] [expr {$y + 0.085}]
     sky130::subconn_draw
-    esd::rect li [expr {$x - 1.0}] [expr {$y - 0.085}] [expr {$x + 1.0}] [expr {$y + 0.085}]
-    esd::rect metal1 [expr {$x - 1.06}] [expr {$y - 0.145}] [expr {$x + 1.06}] [expr {$y + 0.145}]
-    esd::vias mcon [expr {$x - 0.95}] [expr {$y - 0.085}] [expr {$x + 0.95}] [expr {$y + 0.085}]
+    arms::rect li [expr {$x - 1.0}] [expr {$y - 0.085}] [expr {$x + 1.0}] [expr {$y + 0.085}]
+    arms::rect metal1 [expr {$x - 1.06}] [expr {$y - 0.145}] [expr {$x + 1.06}] [expr {$y + 0.145}]
+    arms::vias mcon [expr {$x - 0.95}] [expr {$y - 0.085}] [expr {$x + 0.95}] [expr {$y + 0.085}]
 }
 
 # POLY RESISTOR
@@ -187,7 +149,7 @@ proc esd::substrate_tap {x y} {
 # corner of the generated cell at (x, y). Returns the two heads as {x ylow yhigh}:
 # both on top for even nx, first at the bottom and last on top for odd nx.
 proc esd::resistor {name l nx x y} {
-    esd::at 0 0 0 0
+    arms::at 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $nx snake 1
     if {$nx % 2 == 0} {
         select cell $name
@@ -217,34 +179,23 @@ proc esd::head {head end} {
         set via [list [expr {$ylow + 0.05}] [expr {$ylow + 0.75}]]
         set mcon [list [expr {$ylow + 1.05}] [expr {$yhigh - 0.15}]]
     }
-    esd::rect metal1 [expr {$x - 0.145}] [expr {min([lindex $via 0], [lindex $mcon 0]) - 0.06}] \
+    arms::rect metal1 [expr {$x - 0.145}] [expr {min([lindex $via 0], [lindex $mcon 0]) - 0.06}] \
         [expr {$x + 0.145}] [expr {max([lindex $via 1], [lindex $mcon 1]) + 0.06}]
-    esd::vias mcon [expr {$x - 0.085}] [lindex $mcon 0] [expr {$x + 0.085}] [lindex $mcon 1]
-    esd::rect metal2 [expr {$x - 0.13}] [expr {[lindex $via 0] - 0.05}] \
+    arms::vias mcon [expr {$x - 0.085}] [lindex $mcon 0] [expr {$x + 0.085}] [lindex $mcon 1]
+    arms::rect metal2 [expr {$x - 0.13}] [expr {[lindex $via 0] - 0.05}] \
         [expr {$x + 0.13}] [expr {[lindex $via 1] + 0.05}]
-    esd::vias via1 [expr {$x - 0.13}] [lindex $via 0] [expr {$x + 0.13}] [lindex $via 1]
+    arms::vias via1 [expr {$x - 0.13}] [lindex $via 0] [expr {$x + 0.13}] [lindex $via 1]
     return [expr {([lindex $via 0] + [lindex $via 1]) / 2.0}]
 }
 
 # Metal2 track, 0.5 um wide, from a head's via at (x, y) to x_end
 proc esd::track {x y x_end} {
-    esd::rect metal2 [expr {min($x, $x_end) - 0.13}] [expr {$y - 0.25}] \
+    arms::rect metal2 [expr {min($x, $x_end) - 0.13}] [expr {$y - 0.25}] \
         [expr {max($x, $x_end) + 0.13}] [expr {$y + 0.25}]
 }
 
 # CELL FRAME
 
-proc esd::begin {cell} {
-    snap internal
-    drc off
-    if {[cellname list exists $cell] ne "0"} {
-        cellname create esd_scratch
-        load esd_scratch
-        cellname delete $cell
-    }
-    cellname create $cell
-    load $cell
-}
 
 # Labels the ports, moves the drawing to the origin, saves the cell and returns
 # port -> {layer llx lly urx ury} and bbox
@@ -262,15 +213,15 @@ proc esd::finish {cell ports} {
     foreach {name rect} $ports {
         lassign $rect layer rx0 ry0 rx1 ry1
         set moved [list [expr {$rx0 + $dx}] [expr {$ry0 + $dy}] [expr {$rx1 + $dx}] [expr {$ry1 + $dy}]]
-        esd::at {*}$moved
+        arms::at {*}$moved
         label $name c $layer
         port make
-        dict set result $name [list $layer {*}[lmap v $moved {esd::g $v}]]
+        dict set result $name [list $layer {*}[lmap v $moved {arms::g $v}]]
     }
     select top cell
     lassign [box values] llx lly urx ury
     select clear
-    dict set result bbox [list 0 0 [esd::g [expr {$urx * 0.005}]] [esd::g [expr {$ury * 0.005}]]]
+    dict set result bbox [list 0 0 [arms::g [expr {$urx * 0.005}]] [arms::g [expr {$ury * 0.005}]]]
     writeall force
     return $result
 }
@@ -355,7 +306,7 @@ proc esd::string {spec} {
 # CELLS
 
 proc draw_esd_gnd {} {
-    esd::begin esd_gnd
+    arms::begin esd_gnd
     # spines, left to right: VSS E1 E2 E3 ANT
     set s [esd::string [dict create kind pw2nd stripes {4 5 7 12} rows 1 dnwell {0 1 1 1} order {1 2 3 4}]]
     set spines [dict get $s spines]
@@ -369,8 +320,8 @@ proc draw_esd_gnd {} {
     esd::sheet $sx0 0 $sx1 $bottom
     foreach tx [list 6 [expr {$right / 2.0}] [expr {$right - 6}]] {
         esd::substrate_tap $tx 3.8
-        esd::rect metal1 [expr {$tx - 0.3}] 2.5 [expr {$tx + 0.3}] 3.9
-        esd::vias via1 [expr {$tx - 0.2}] 2.6 [expr {$tx + 0.2}] 2.9
+        arms::rect metal1 [expr {$tx - 0.3}] 2.5 [expr {$tx + 0.3}] 3.9
+        arms::vias via1 [expr {$tx - 0.2}] 2.6 [expr {$tx + 0.2}] 2.9
     }
 
     # DEEP N-WELL RESISTORS TO VBAT
@@ -385,13 +336,13 @@ proc draw_esd_gnd {} {
         lassign [dict get $r heads] low high
         # low head onto the tap ring's top edge
         set hx [lindex $low 0]
-        esd::rect metal1 [expr {$hx - 0.145}] [expr {$dy1 - 0.1}] [expr {$hx + 0.145}] [expr {[lindex $low 2] - 0.3}]
-        esd::vias mcon [expr {$hx - 0.085}] [expr {[lindex $low 1] + 0.35}] [expr {$hx + 0.085}] [expr {[lindex $low 2] - 0.35}]
+        arms::rect metal1 [expr {$hx - 0.145}] [expr {$dy1 - 0.1}] [expr {$hx + 0.145}] [expr {[lindex $low 2] - 0.3}]
+        arms::vias mcon [expr {$hx - 0.085}] [expr {[lindex $low 1] + 0.35}] [expr {$hx + 0.085}] [expr {[lindex $low 2] - 0.35}]
         esd::ring_contact $hx [expr {$dy1 + 0.03}]
         # high head up to the VBAT rail
         set yv [esd::head $high top]
         set hx [lindex $high 0]
-        esd::rect metal2 [expr {$hx - 0.25}] $yv [expr {$hx + 0.25}] [expr {$rail_y + 1.0}]
+        arms::rect metal2 [expr {$hx - 0.25}] $yv [expr {$hx + 0.25}] [expr {$rail_y + 1.0}]
     }
 
     set ports [list \
@@ -402,7 +353,7 @@ proc draw_esd_gnd {} {
 }
 
 proc draw_esd_vbat {} {
-    esd::begin esd_vbat
+    arms::begin esd_vbat
     # spines, left to right: VBAT F3 F2 F1 ANT
     set s [esd::string [dict create kind pd2nw stripes {10 10 10 10} rows 5 dnwell {0 0 0 0} order {4 3 2 1}]]
     set spines [dict get $s spines]
@@ -414,8 +365,8 @@ proc draw_esd_vbat {} {
     esd::sheet 0 0 $right 3
     foreach tx [list 6 [expr {$right / 2.0}] [expr {$right - 6}]] {
         esd::substrate_tap $tx 3.8
-        esd::rect metal1 [expr {$tx - 0.3}] 2.5 [expr {$tx + 0.3}] 3.9
-        esd::vias via1 [expr {$tx - 0.2}] 2.6 [expr {$tx + 0.2}] 2.9
+        arms::rect metal1 [expr {$tx - 0.3}] 2.5 [expr {$tx + 0.3}] 3.9
+        arms::vias via1 [expr {$tx - 0.2}] 2.6 [expr {$tx + 0.2}] 2.9
     }
 
     lassign [lindex $spines 0] vx0 vx1
