@@ -169,25 +169,6 @@ proc esd::resistor {name l nx x y} {
     return [dict create heads $heads x0 $llx y0 $lly x1 $urx y1 $ury]
 }
 
-# Metal1 over a head's contacts with a via1 at its outer end; returns the via's y
-proc esd::head {head end} {
-    lassign $head x ylow yhigh
-    if {$end eq "top"} {
-        set via [list [expr {$yhigh - 0.75}] [expr {$yhigh - 0.05}]]
-        set mcon [list [expr {$ylow + 0.15}] [expr {$yhigh - 1.05}]]
-    } else {
-        set via [list [expr {$ylow + 0.05}] [expr {$ylow + 0.75}]]
-        set mcon [list [expr {$ylow + 1.05}] [expr {$yhigh - 0.15}]]
-    }
-    arms::rect metal1 [expr {$x - 0.145}] [expr {min([lindex $via 0], [lindex $mcon 0]) - 0.06}] \
-        [expr {$x + 0.145}] [expr {max([lindex $via 1], [lindex $mcon 1]) + 0.06}]
-    arms::vias mcon [expr {$x - 0.085}] [lindex $mcon 0] [expr {$x + 0.085}] [lindex $mcon 1]
-    arms::rect metal2 [expr {$x - 0.13}] [expr {[lindex $via 0] - 0.05}] \
-        [expr {$x + 0.13}] [expr {[lindex $via 1] + 0.05}]
-    arms::vias via1 [expr {$x - 0.13}] [lindex $via 0] [expr {$x + 0.13}] [lindex $via 1]
-    return [expr {([lindex $via 0] + [lindex $via 1]) / 2.0}]
-}
-
 # Metal2 track, 0.5 um wide, from a head's via at (x, y) to x_end
 proc esd::track {x y x_end} {
     arms::rect metal2 [expr {min($x, $x_end) - 0.13}] [expr {$y - 0.25}] \
@@ -285,8 +266,8 @@ proc esd::string {spec} {
         set rx [expr {[dict get $block cx] - $width / 2.0}]
         set r [esd::resistor RL[lindex $order $k] $ladder_l $ladder_nx $rx $ladder_y]
         lassign [dict get $r heads] left right
-        set yl [esd::head $left top]
-        set yr [esd::head $right top]
+        set yl [arms::head_contact $left top]
+        set yr [arms::head_contact $right top]
         esd::track [lindex $left 0] $yl [lindex [lindex $spine_x $k] 1]
         esd::track [lindex $right 0] $yr [lindex [lindex $spine_x [expr {$k + 1}]] 0]
         lappend tracks $yl $yr
@@ -340,7 +321,7 @@ proc draw_esd_gnd {} {
         arms::vias mcon [expr {$hx - 0.085}] [expr {[lindex $low 1] + 0.35}] [expr {$hx + 0.085}] [expr {[lindex $low 2] - 0.35}]
         esd::ring_contact $hx [expr {$dy1 + 0.03}]
         # high head up to the VBAT rail
-        set yv [esd::head $high top]
+        set yv [arms::head_contact $high top]
         set hx [lindex $high 0]
         arms::rect metal2 [expr {$hx - 0.25}] $yv [expr {$hx + 0.25}] [expr {$rail_y + 1.0}]
     }

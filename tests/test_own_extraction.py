@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import own_extraction as own  # noqa: E402
 
 SCHEMATIC = """** sch_path: cell.sch
-**.subckt leg A B G VSS
+**.subckt leg A B G VSS VBAT
 XM1 A G1 N1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=2 ad=1 as=1 pd=1 ps=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XRG1 G1 G VSS sky130_fd_pr__res_high_po W=0.35 L=54.4 mult=1 m=1
 XRDN1 VBAT DN1 VSS sky130_fd_pr__res_high_po W=0.35 L=217.7 mult=1 m=1
@@ -18,12 +18,9 @@ XD1 VSS B sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18
 .end
 """
 TOP = """.subckt core ANT TX VG VSS VBAT
-xleg ANT TX VG VSS leg
+xleg ANT TX VG VSS VBAT leg
 .ends
 """
-# leg's port list has no VBAT: give it one for the test's wiring
-SCHEMATIC = SCHEMATIC.replace("**.subckt leg A B G VSS", "**.subckt leg A B G VSS VBAT")
-TOP = TOP.replace("xleg ANT TX VG VSS leg", "xleg ANT TX VG VSS VBAT leg")
 
 EXTRACTED = """* core, extracted by Magic
 .subckt core ANT TX VG VSS VBAT

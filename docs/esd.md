@@ -63,7 +63,9 @@ the chip-level clamp, and prints ANT's voltage against what the arms stand.
 | ss_hot | 5.00 V | 4.95 V | 6.45 V | 1.45 V | 2.53 kV, 1.95 kV |
 | ff_hot | 5.00 V | 4.95 V | 6.00 V | 1.00 V | 2.04 kV, 1.66 kV |
 
-The row esd_ant_voltage is met at every corner on the schematic, with at least 0.21 V to spare
+The table comes from bench esd, `signoff sim signoff/siatra.toml esd --corner C` at each corner,
+on the strings' schematics with the kit's diode cards; the CI run's `signoff run` gives the same
+margins. The row esd_ant_voltage is met at every corner, with at least 0.21 V to spare
 (ss_cold, positive). ANT reaches what the arms stand at 1.23 kV at the worst corner.
 
 The drawn straps and spines add to this. From the sheet resistances of metal2 and metal3 in
@@ -153,7 +155,8 @@ strings in the forms above, at tt and ff_hot:
 | as drawn, rail string as Magic extracts it | 11.65 nH | 0.894, 1.120 dB | 16.8, 17.9 dB | 41.7, 39.1 dB |
 | as drawn, rail string as Magic extracts it | 7.5 nH | 0.847, 1.105 dB | 24.2, 22.3 dB | 41.7, 39.1 dB |
 
-L_match must be retuned to the larger capacitance. Retuned at tt, the 1 kV rail string costs
+L_match must be retuned to the larger capacitance; it is now 4.7 nH, tuned at tt on the whole
+extracted core (docs/review.md). In these runs of the strings alone, retuned at tt, the 1 kV rail string costs
 about 0.02 dB of insertion loss with the kit's cards and about 0.05 dB as extracted, at tt and
 ff_hot. Most of it is the inductor's own loss at Q = 20, which grows with the capacitance it
 resonates.

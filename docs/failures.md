@@ -212,3 +212,28 @@ errors. Each strap's via2 area now stops 0.3 um short of the spine.
 ## The system bench printed one figure twice
 A measure and an echo under the same name (vbat_v) printed the figure twice, and
 benches/system.py refused the run. The measures were renamed.
+
+## The compression sweep stopped at its top levels
+A sweep to +30 dBm available power (20 V open-circuit at the source, about 8 V peak at
+ANT) stopped with "timestep too small" at 3.35 us, in its +29 dBm level, where both ESD
+strings conduct hard. The sweep ends at +27 dBm, 1 dB steps from +20 dBm; every corner
+compresses by 1 dB between +22 and +25 dBm, inside it.
+
+## signoff extract wanted the netlist it was to help make
+With `extracted` set in siatra_core's [[cell]], `signoff extract` stopped because the
+project's netlist did not exist yet. Magic's extraction is taken through a configuration
+of its own without that key (layout/magic_extract.toml, outside signoff/ so CI does not
+sign it off), and layout/own_extraction.py builds on its output.
+
+## The deep n-well nets took other cells' names
+Each deep n-well net is named only by its R_DN resistor (VBAT to the well), and every
+R_DN looks alike, so the first extraction named the RX shunt's wells after the ground
+ESD string's. The physics did not change, since the junction file pairs wells with
+p-wells by Magic's capacitors, but the names misled. An unnamed net now takes the name
+in the same instance as its most strongly coupled named neighbour, with the same number
+where it can.
+
+## Two runs of one bench overwrote each other
+Two `signoff sim` runs of rf at different corners, started together, wrote into the same
+folder and one gave no figures. Runs of one bench go one after the other, or in one call
+with a list of corners.
