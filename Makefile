@@ -7,7 +7,6 @@ CELLS := arm_series arm_shunt esd_gnd esd_vbat replica_arm comparator dac4 gbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := arm_series arm_shunt esd_gnd esd_vbat replica_arm
 
 .PHONY: all netlist rtl layout extract test signoff sim clean bias-cost
 
@@ -21,8 +20,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; exit 1; }
 
 # DRAWN CORE
-# Magic draws the core and its leaf cells; the simulated netlist is Magic's
-# extraction with the drawing's straps and the kit's junctions (layout/own_extraction.py).
+# Magic draws the core (one GDS a run); the simulated netlist is Magic's extraction
+# with the drawing's straps, and the kit's junctions beside it (layout/own_extraction.py).
 layout: build/layout/siatra_core.gds
 
 build/layout/siatra_core.gds: layout/siatra_core.tcl $(wildcard layout/*.tcl)
@@ -67,7 +66,7 @@ clean:
 	rm -rf build
 
 # Recorded run: what the arms' gate and body resistors cost in loss (results in docs/review.md)
-bias-cost: netlist
+bias-cost: all
 	$(PYTHON) benches/bias_cost.py ss_hot
 
 # Recorded run, outside CI: each block's shortest bench once at the crossings of

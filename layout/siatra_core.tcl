@@ -14,9 +14,7 @@ foreach old [glob -nocomplain *.mag *.gds *.ext] {file delete $old}
 source [file join $here arms.tcl]
 source [file join $here esd.tcl]
 
-namespace eval core {
-    variable place {}
-}
+namespace eval core {}
 
 # PLACEMENT
 # Puts a cell's bounding box at (x, y) in orientation 0, h (mirrored left to right),
