@@ -104,9 +104,22 @@ def check_supply(found, name, expected, phase):
         raise BenchError(f"{phase}: {name} ran at {seen:g} V, not the corner's {expected:g} V")
 
 
+def cosim_links(text, folder):
+    """Each d_cosim sim_args path as a link in the run folder: ngspice lowers the case of
+    that path, so a project in a folder with capitals in its name would load nothing."""
+    def link(match):
+        place = folder / f"cosim{link.count}.vvp"
+        link.count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(match[2])
+        return f'{match[1]}./{place.name}"'
+    link.count = 0
+    return re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+
+
 def run(text, folder, name):
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(cosim_links(text, folder))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -89,3 +89,17 @@ def test_check_supply_refuses_a_decks_default():
         system.check_supply(found, "vbat_v", 2.5, "use")
     with pytest.raises(system.BenchError):
         system.check_supply([], "vbat_v", 2.5, "use")
+
+
+def test_cosim_path_becomes_a_link_in_the_run_folder(tmp_path):
+    target = tmp_path / "Project With Capitals" / "logic.vvp"
+    target.parent.mkdir()
+    target.write_text("vvp")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    text = f'.model trim_logic d_cosim simulation="ivlng" sim_args=["{target}"] delay=1n'
+    linked = system.cosim_links(text, run_folder)
+    assert 'sim_args=["./cosim0.vvp"]' in linked
+    assert (run_folder / "cosim0.vvp").resolve() == target.resolve()
+    # a deck with no co-simulation is left as it is
+    assert system.cosim_links(".param a=1", run_folder) == ".param a=1"

@@ -237,3 +237,10 @@ where it can.
 Two `signoff sim` runs of rf at different corners, started together, wrote into the same
 folder and one gave no figures. Runs of one bench go one after the other, or in one call
 with a list of corners.
+
+## The system bench loaded no trim logic in some clone folders
+A clean clone in a folder with capitals in its name (/tmp/tmp.8dt7TwqBF5) ran the
+system bench's trim with the co-simulation reporting 0 inputs and 0 outputs, and the
+run failed; a clone at /tmp/ci/main had passed. ngspice lowers the case of the d_cosim
+sim_args path, so Icarus found no file there. benches/system.py now links the logic into
+its run folder and passes the link, as signoff does for plain decks.
