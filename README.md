@@ -97,7 +97,7 @@ Every figure above comes from one whole `signoff run signoff/siatra.toml` (its r
 build/signoff/siatra/spec/table.md), the run that `.ci/run` made on a clean clone of this
 tree with an empty HOME: SIGNOFF OPEN, 24 of 30 rows met and the other six (the model and
 the logic, not built) on signoff/pending, both planted faults caught, and SIGNOFF PASS for
-signoff/siatra_core.toml; 94 tests passed; the whole CI run took 456 s on 8 cores.
+signoff/siatra_core.toml; 95 tests passed; the whole CI run took 481 s on 8 cores.
 The trim codes that the search finds at 25 C are 8 (tt), 11 (ss_cold, ss_hot) and 5
 (ff_hot); rf, system and trim print the same code at each corner. Each row can be rerun alone
 with `make sim BENCH=NAME CORNER=CORNER`. signoff/siatra_core.toml holds the drawn core to
