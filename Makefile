@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout extract test signoff sim clean bias-cost
+.PHONY: all netlist rtl layout extract test signoff sim clean bias-cost logic flow
 
 all: netlist rtl extract
 
@@ -49,6 +49,14 @@ rtl: build/rtl/siatra_trim_cosim.vvp
 build/rtl/siatra_trim_cosim.vvp: rtl/siatra_trim.sv rtl/siatra_trim_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# The trim logic's benches by hand: Verilator's self-checking bench and Icarus's reset test
+logic:
+	$(PYTHON) benches/logic_sim.py --out build/logic
+
+# siatra_trim through the stock OpenROAD flow, then its slack and violations
+flow:
+	$(PYTHON) benches/logic_flow.py --out build/flow
 
 test: all
 	$(PYTHON) -m pytest -q tests
