@@ -244,3 +244,11 @@ system bench's trim with the co-simulation reporting 0 inputs and 0 outputs, and
 run failed; a clone at /tmp/ci/main had passed. ngspice lowers the case of the d_cosim
 sim_args path, so Icarus found no file there. benches/system.py now links the logic into
 its run folder and passes the link, as signoff does for plain decks.
+
+## The trim logic's bench did not build in Verilator
+Under `verilator --binary -Wall` the Icarus bench of tests/rtl/ stopped with PROCASSINIT
+(clk initialised at its declaration and toggled by an always block), then ZERODLY (COMP's
+response delay held in a variable). The bench now starts clk in an initial block and
+takes COMP through two continuous assignments with fixed delays (150 ns and 2.5 us),
+chosen per search; the same source runs in Icarus and in Verilator, with 1294 checks in
+each.
