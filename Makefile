@@ -92,3 +92,71 @@ crossings: all
 .PHONY: layout-png
 layout-png: build/layout/siatra_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/siatra_core.gds docs/siatra_core.png --cell siatra_core --width 1000
+
+# DATASHEET PLOTS
+# Each PNG in docs/ comes from its generator (docs/plots/) and the runs that it reads. signoff
+# leaves each run in $(PLOT_RUNS)/BENCH_CORNER/spec/BENCH/CORNER; a stamp beside it marks a run
+# that ended without error. `make -j 2 plots` runs two simulations at once; the compression
+# runs take about 8 minutes a corner, the others under a minute.
+# model-plots reads the model's curves, trimmed codes and yield from MODEL_CURVES,
+# MODEL_CODES and MODEL_YIELD, which `make records` writes.
+PLOT_RUNS ?= build/plots
+PLOT_LIB := docs/plots/plotlib.py
+PLOT_INPUTS := $(NETLISTS) build/layout/siatra_core_own.spice build/layout/core_junctions.spice \
+	build/rtl/siatra_trim_cosim.vvp $(wildcard spice/*.spice) benches/tester.inc benches/trim_search.inc \
+	signoff/siatra.toml signoff/siatra.limits.toml
+COMPRESSION_CORNERS := tt ss_cold ss_hot ff_hot
+MODE_CHANGE_CORNER := tt
+VG_CODE_CORNERS := tt ss_cold ff_hot
+RF_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_CURVES ?= build/records/model_curves.csv
+MODEL_CODES ?= build/records/model_codes.csv
+MODEL_YIELD ?= build/records/model_yield.csv
+PLOT_SIM = signoff sim signoff/siatra.toml $(1) --corner $(2) -j 1 --out $(PLOT_RUNS)/$(1)_$(2) \
+	>$(PLOT_RUNS)/$(1)_$(2).log 2>&1 || { tail -20 $(PLOT_RUNS)/$(1)_$(2).log; exit 1; }
+plot_run = $(foreach c,$(2),$(c)=$(PLOT_RUNS)/$(1)_$(c)/spec/$(1)/$(c))
+
+.PHONY: plots model-plots
+plots: docs/compression.png docs/mode_change.png docs/vg_code.png
+model-plots: docs/model_rf.png docs/trim_yield.png
+
+$(COMPRESSION_CORNERS:%=$(PLOT_RUNS)/compression_%.done): $(PLOT_RUNS)/compression_%.done: \
+		benches/compression.sp benches/compression_post.py $(PLOT_INPUTS)
+	@mkdir -p $(PLOT_RUNS)
+	$(call PLOT_SIM,compression,$*)
+	@touch $@
+
+$(PLOT_RUNS)/mode_change_$(MODE_CHANGE_CORNER).done: $(PLOT_RUNS)/mode_change_%.done: \
+		benches/mode_change.sp benches/mode_change_post.py $(PLOT_INPUTS)
+	@mkdir -p $(PLOT_RUNS)
+	$(call PLOT_SIM,mode_change,$*)
+	@touch $@
+
+$(VG_CODE_CORNERS:%=$(PLOT_RUNS)/vg_code_%.done): $(PLOT_RUNS)/vg_code_%.done: benches/vg_code.sp $(PLOT_INPUTS)
+	@mkdir -p $(PLOT_RUNS)
+	$(call PLOT_SIM,vg_code,$*)
+	@touch $@
+
+$(RF_CORNERS:%=$(PLOT_RUNS)/rf_%.done): $(PLOT_RUNS)/rf_%.done: benches/rf.sp $(PLOT_INPUTS)
+	@mkdir -p $(PLOT_RUNS)
+	$(call PLOT_SIM,rf,$*)
+	@touch $@
+
+docs/compression.png: docs/plots/plot_compression.py $(PLOT_LIB) benches/compression_post.py \
+		$(COMPRESSION_CORNERS:%=$(PLOT_RUNS)/compression_%.done)
+	$(PYTHON) docs/plots/plot_compression.py $@ $(call plot_run,compression,$(COMPRESSION_CORNERS))
+
+docs/mode_change.png: docs/plots/plot_mode_change.py $(PLOT_LIB) benches/mode_change_post.py \
+		$(PLOT_RUNS)/mode_change_$(MODE_CHANGE_CORNER).done
+	$(PYTHON) docs/plots/plot_mode_change.py $@ $(call plot_run,mode_change,$(MODE_CHANGE_CORNER))
+
+docs/vg_code.png: docs/plots/plot_vg_code.py $(PLOT_LIB) $(VG_CODE_CORNERS:%=$(PLOT_RUNS)/vg_code_%.done)
+	$(PYTHON) docs/plots/plot_vg_code.py $@ $(call plot_run,vg_code,$(VG_CODE_CORNERS))
+
+docs/model_rf.png: docs/plots/plot_model_rf.py $(PLOT_LIB) $(MODEL_CURVES) $(MODEL_CODES) \
+		$(RF_CORNERS:%=$(PLOT_RUNS)/rf_%.done)
+	$(PYTHON) docs/plots/plot_model_rf.py $@ --curves $(MODEL_CURVES) --codes $(MODEL_CODES) \
+		--rf $(call plot_run,rf,$(RF_CORNERS))
+
+docs/trim_yield.png: docs/plots/plot_trim_yield.py $(PLOT_LIB) $(MODEL_YIELD)
+	$(PYTHON) docs/plots/plot_trim_yield.py $@ $(MODEL_YIELD)
