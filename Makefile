@@ -93,6 +93,28 @@ crossings: all
 layout-png: build/layout/siatra_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/siatra_core.gds docs/siatra_core.png --cell siatra_core --width 1000
 
+# RECORDS
+# Recorded run, outside CI: the model's curves at every corner against code from 0.5 to
+# 3 GHz, and its trim yield under mismatch at each trim corner (build/records/, written up
+# in docs/records.md)
+RECORDS := build/records
+YIELD_CORNERS := tt ss_cold ff_hot
+.PHONY: records
+records: all
+	signoff sim signoff/siatra.toml model -j 2 --out $(RECORDS)/model
+	signoff sim signoff/siatra.toml model_spread --samples 30 -j 2 --out $(RECORDS)/spread
+	test $$(ls $(RECORDS)/spread/spec/model_spread/*_sample_*/run.log | wc -l) -eq 30
+	$(PYTHON) model/siatra_model.py curves $(RECORDS)/model/spec/model/*/model_params.json \
+		--out $(RECORDS)/model_curves.csv
+	$(PYTHON) model/siatra_model.py codes $(RECORDS)/model/spec/model/*/model_params.json \
+		--out $(RECORDS)/model_codes.csv
+	for corner in $(YIELD_CORNERS); do \
+		$(PYTHON) model/siatra_model.py yield $(RECORDS)/model/spec/model/$$corner/model_params.json \
+			--spread-logs $(RECORDS)/spread/spec/model_spread/*_sample_*/run.log \
+			--out $(RECORDS)/model_yield_$$corner.csv >$(RECORDS)/model_yield_$$corner.txt || exit 1; \
+		echo "$$corner: $$(tail -1 $(RECORDS)/model_yield_$$corner.txt)"; \
+	done
+
 # DATASHEET PLOTS
 # Each PNG in docs/ comes from its generator (docs/plots/) and the runs that it reads. signoff
 # leaves each run in $(PLOT_RUNS)/BENCH_CORNER/spec/BENCH/CORNER; a stamp beside it marks a run
@@ -111,7 +133,7 @@ VG_CODE_CORNERS := tt ss_cold ff_hot
 RF_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_CURVES ?= build/records/model_curves.csv
 MODEL_CODES ?= build/records/model_codes.csv
-MODEL_YIELD ?= build/records/model_yield.csv
+MODEL_YIELD ?= build/records/model_yield_tt.csv
 PLOT_SIM = signoff sim signoff/siatra.toml $(1) --corner $(2) -j 1 --out $(PLOT_RUNS)/$(1)_$(2) \
 	>$(PLOT_RUNS)/$(1)_$(2).log 2>&1 || { tail -20 $(PLOT_RUNS)/$(1)_$(2).log; exit 1; }
 plot_run = $(foreach c,$(2),$(c)=$(PLOT_RUNS)/$(1)_$(c)/spec/$(1)/$(c))

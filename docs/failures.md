@@ -252,3 +252,21 @@ response delay held in a variable). The bench now starts clk in an initial block
 takes COMP through two continuous assignments with fixed delays (150 ns and 2.5 us),
 chosen per search; the same source runs in Icarus and in Verilator, with 1294 checks in
 each.
+
+## The port runs' Y matrix came out non-reciprocal
+The model bench's first split of its three AC runs a mode gave branches of negative
+conductance, and Y_12 and Y_21 two times apart. ngspice's wrdata writes each complex
+vector as three columns (frequency, real, imaginary), and the bench read two. It now reads
+them in threes and checks each vector's frequency column; the transistors' Y matrix is then
+reciprocal within 1.2% at tt (3.9% at ff_hot), and the model takes its reciprocal part.
+
+## A one-sided DC test read the arms 0.6% high
+With 1 mA forced one way, the ANT-TX arm read 8.223 ohm at tt, code 8, against 8.174 ohm
+from the 2 GHz Y matrix: the arm's even-order term adds to a one-sided drop. The model's
+block runs force +100 and -100 uA and take half the difference, 8.1748 ohm, within 0.01%
+of the AC value.
+
+## A run folder rerun by hand read the arm 1.2% low
+signoff's start-up file (spice/.spiceinit in its output folder) sets ngbehavior=hsa and
+numdgt=10. A deck from a run folder rerun by hand without it read the series arm at 8.124
+ohm against 8.223 ohm. Reruns by hand set SPICE_USERINIT_DIR to that output's spice/ folder.
