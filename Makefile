@@ -95,25 +95,28 @@ layout-png: build/layout/siatra_core.gds
 
 # RECORDS
 # Recorded run, outside CI: the model's curves at every corner against code from 0.5 to
-# 3 GHz, and its trim yield under mismatch at each trim corner (build/records/, written up
-# in docs/records.md)
+# 3 GHz, and its trim yield under mismatch at each trim corner (build/records/), written up
+# in docs/records.md with the run that made them. A step that fails leaves its files out;
+# model/records.py then writes the failure into the record and the target fails.
 RECORDS := build/records
 YIELD_CORNERS := tt ss_cold ff_hot
+RECORD_RUN = make records at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u +%Y-%m-%d)
 .PHONY: records
 records: all
-	signoff sim signoff/siatra.toml model -j 2 --out $(RECORDS)/model
-	signoff sim signoff/siatra.toml model_spread --samples 30 -j 2 --out $(RECORDS)/spread
-	test $$(ls $(RECORDS)/spread/spec/model_spread/*_sample_*/run.log | wc -l) -eq 30
-	$(PYTHON) model/siatra_model.py curves $(RECORDS)/model/spec/model/*/model_params.json \
+	rm -rf $(RECORDS)
+	-signoff sim signoff/siatra.toml model -j 2 --out $(RECORDS)/model
+	-signoff sim signoff/siatra.toml model_spread --samples 30 -j 2 --out $(RECORDS)/spread
+	-$(PYTHON) model/siatra_model.py curves $(RECORDS)/model/spec/model/*/model_params.json \
 		--out $(RECORDS)/model_curves.csv
-	$(PYTHON) model/siatra_model.py codes $(RECORDS)/model/spec/model/*/model_params.json \
+	-$(PYTHON) model/siatra_model.py codes $(RECORDS)/model/spec/model/*/model_params.json \
 		--out $(RECORDS)/model_codes.csv
+	-test $$(ls $(RECORDS)/spread/spec/model_spread/*_sample_*/run.log | wc -l) -eq 30 && \
 	for corner in $(YIELD_CORNERS); do \
 		$(PYTHON) model/siatra_model.py yield $(RECORDS)/model/spec/model/$$corner/model_params.json \
 			--spread-logs $(RECORDS)/spread/spec/model_spread/*_sample_*/run.log \
-			--out $(RECORDS)/model_yield_$$corner.csv >$(RECORDS)/model_yield_$$corner.txt || exit 1; \
-		echo "$$corner: $$(tail -1 $(RECORDS)/model_yield_$$corner.txt)"; \
+			--out $(RECORDS)/model_yield_$$corner.csv >$(RECORDS)/model_yield_$$corner.txt; \
 	done
+	$(PYTHON) model/records.py $(RECORDS) docs/records.md --run "$(RECORD_RUN)"
 
 # DATASHEET PLOTS
 # Each PNG in docs/ comes from its generator (docs/plots/) and the runs that it reads. signoff
