@@ -78,16 +78,20 @@ end
 
 * COMPARATOR OFFSET
 * COMP reads 1 while V_REP > VTRIM + offset: VTRIM is bisected to the trip point
-* over V_REP +- 20 mV, to 10 uV. A trip outside that window prints no figure.
+* over V_REP +- 250 mV (the 10% window is 25 mV; a drawing slip can give far more),
+* kept at or above 0 V, to 8 uV. A trip outside that range prints no figure.
 let half = $vhigh / 2
 set half = "$&half"
-let edge = $vrep - 0.02
+let edge = $vrep - 0.25
+if edge lt 0
+  let edge = 0
+end
 set low = "$&edge"
-let edge = $vrep + 0.02
+let edge = $vrep + 0.25
 set high = "$&edge"
 set ones = 0
 set zeros = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter vvtrim dc = $middle
@@ -106,7 +110,7 @@ if $ones gt 0 and $zeros gt 0
   let offset = 1000 * ($vrep - ($low + $high) / 2)
   echo "cmp_offset_mv = $&offset"
 else
-  echo "comparator did not trip within 20 mV of V_REP"
+  echo "comparator did not trip within 250 mV of V_REP"
 end
 .endc
 .end

@@ -62,3 +62,36 @@ offset, the replica's own device spread, and the DAC string's and buffer's offse
 the logic's search. It does not cover replica-to-arm mismatch from the layout (gradients,
 wiring), mismatch at the slow or fast corners, offset drift between the 25 C trim and use,
 the tester's IREP and VTRIM errors, or the diodes, which have no mismatch cards.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the tree
+(a [[fault]] entry of a configuration); the row it names must fail on the copy and pass on
+the tree. The CI run checks all four.
+
+| fault | patch | caught by | what it moves |
+|---|---|---|---|
+| a unit of the DAC string drawn at twice its length | dac4_unit_twice_long.patch | vg_on_step_error (signoff/siatra.toml) | one VG_ON step about half as large again |
+| the ground ESD string's strap taken through VSS | esd_ant_strap_through_vss.patch | lvs (signoff/siatra_core.toml) | the drawn core no longer matches its schematic |
+| the trim logic's end-stop check with its polarities swapped | trim_fail_stops_swapped.patch | logic_bench (signoff/siatra.toml) | 20 of 1294 checks fail: COMP stuck at 1 and a failed search before code_load end unflagged |
+| one of the comparator's four V_REP input devices (M1d) drawn at L = 1 um in place of 10 um | comparator_input_short_l.patch | replica_ron (signoff/siatra.toml); comparator_offset fails on it too | the model's landing code, its loss at that code and its trim yield (below) |
+
+The comparator slip, run once by hand on a patched copy at tt (bench trim through
+`signoff sim ... trim --corner tt`, benches model and model_spread, and the model's yield
+command on their output), against the tree's own runs (bench trim in the CI run, and
+`make records`):
+
+| figure | source | tree | with the slip |
+|---|---|---|---|
+| replica after the logic's trim at 25 C (row replica_ron) | extracted core, bench trim | +3.5%, code 8 | +60.2%, code 3 |
+| comparator offset, mean and 3 sigma over 30 samples (row comparator_offset) | schematic comparator, bench model_spread | 0.15 mV, 1.98 mV | 94.5 mV, 102.7 mV |
+| landing code of the operating-point search | extracted core, bench model | 8 | 4 |
+| insertion loss at 2 GHz, TX mode, at the landing code | model (bench model) | 0.997 dB | 1.106 dB |
+| the same, transistors | extracted core, bench model | 0.993 dB | 1.102 dB |
+| trim yield, 10,000 parts, seed 1 | model, spreads of model_spread | 100% (codes 7 to 9) | 0% (codes 3 to 5; replica +35 to +63%) |
+
+The slip leaves the model's agreement with the transistors as it was (0.0042 dB): the
+model follows the circuit to the wrong code. With the slip, the logic's search in bench trim
+(a transient with the RTL in co-simulation) lands at code 3 and the operating-point search
+of bench model at code 4; on the tree both land at code 8. Why the two differ by a code
+under the slip was not looked into.

@@ -29,15 +29,28 @@ place, about one code (6% of R_on) at the fast corner.
 
 1. Hold the part at 25 C.
 2. Apply VBAT and VDIG, then enable the chip's bandgap and bias block; wait 20 us.
-3. Release rst_n. The code is 8.
+3. Release rst_n. The code is 8 two clocks later, once the reset synchroniser lets go.
 4. Apply VTRIM, then IREP (at most 1 V compliance). Never apply IREP to an unpowered
    part; the on-chip clamp holds V_REP near one diode drop but is not meant to carry
    the tester's current for long.
 5. Pulse trim_start for one clock.
-6. Wait for trim_done (about 25 clocks), then read code_out and trim_fail.
+6. Wait for trim_done: the search takes 25 clocks (five compares of five clocks each, the
+   last one the end-stop check), then read code_out and trim_fail. trim_en is high while
+   the search runs and turns the comparator on; it reads 0 otherwise.
 7. Remove IREP, then VTRIM.
-8. A part with trim_fail = 1 ended against a stop (code 0 or 15, or IREP absent) and
-   is rejected. Otherwise fuse code_out.
+8. A part with trim_fail = 1 ended against a stop (code 0 or 15, or IREP absent: row
+   trim_fails_without_irep) and is rejected. Otherwise fuse code_out.
 
-In the field the controller loads the fused code through code_in and code_load after
-every power-up.
+## What to expect
+
+On the extracted core the search lands at code 8 at tt, 11 at slow process on 2.5 V and 5
+at fast process on 3.6 V, with the replica within +1.6 to +3.6% of its target (bench trim,
+row replica_ron). Over the 30-sample mismatch run at tt it lands within +0.03 to +5.2%
+(row replica_ron_mismatch). The model of errors draws 10,000 parts from the spreads of the
+mismatch run and puts every one inside the 10% window at each of those three corners, on
+codes 7 to 9 at tt (docs/records.md).
+
+In the field the controller loads the fused code through code_in and a one-clock
+code_load pulse after every power-up, at least two clocks after rst_n is released. VG_ON
+then moves to the code's value from below and is within 2 mV of it about 2.5 us later
+(benches vg_code and vg_settle); the switch may be used from then on.
