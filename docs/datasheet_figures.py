@@ -40,6 +40,7 @@ SOURCE = {
     "system": "extracted core",
     "core_ron": "extracted core",
     "model": "model against the extracted core",
+    "model_spread": "extracted core",
     "buffer_loop": "schematic",
     "vg_code": "schematic",
     "vg_settle": "schematic",
