@@ -118,6 +118,16 @@ records: all
 	done
 	$(PYTHON) model/records.py $(RECORDS) docs/records.md --run "$(RECORD_RUN)"
 
+# DATASHEET TABLE
+# The datasheet's table of figures from the last whole `signoff run` of each configuration;
+# DATASHEET_RUN names that run in the table: make datasheet-table DATASHEET_RUN="..."
+.PHONY: datasheet-table
+datasheet-table:
+	@test -n "$(DATASHEET_RUN)" || { echo "name the run: DATASHEET_RUN=..."; exit 1; }
+	$(PYTHON) docs/datasheet_figures.py --run "$(DATASHEET_RUN)" \
+		signoff/siatra.toml build/signoff/siatra/spec/values.csv \
+		signoff/siatra_core.toml build/signoff/siatra_core/spec/values.csv
+
 # DATASHEET PLOTS
 # Each PNG in docs/ comes from its generator (docs/plots/) and the runs that it reads. signoff
 # leaves each run in $(PLOT_RUNS)/BENCH_CORNER/spec/BENCH/CORNER; a stamp beside it marks a run

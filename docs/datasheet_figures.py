@@ -18,6 +18,7 @@ not hold, an unparsed line or a bench with no stated source fails.
 import argparse
 import csv
 import math
+import re
 import statistics
 import sys
 import tomllib
@@ -105,6 +106,24 @@ def typical(points):
     return statistics.median(at_tt) if at_tt else None
 
 
+def statistic_row(spec, points):
+    """A row held to a statistic over mismatch samples: signoff writes the statistic's
+    two ends about the mean (mean - 3 sigma and mean + 3 sigma) under one place. The
+    table gives those ends as min and max and their middle, the mean, as typ."""
+    if spec["statistic"] != "3sigma":
+        raise FigureError(f"row {spec['name']}: statistic {spec['statistic']} is not read here")
+    places = {where for where, _ in points}
+    if len(points) != 2 or len(places) != 1:
+        raise FigureError(f"row {spec['name']}: expected the two ends of one statistic, found {len(points)} values")
+    where = places.pop()
+    match = re.search(r"3sigma of (\d+) samples", where)
+    if not match:
+        raise FigureError(f"row {spec['name']}: place {where!r} names no 3 sigma over samples")
+    low, high = sorted(value for _, value in points)
+    held = f"{where.split()[0]}; mean and 3 sigma over {match[1]} mismatch samples"
+    return low, (low + high) / 2, high, held
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec and "max" in spec:
@@ -144,11 +163,15 @@ def table(configs):
                 raise FigureError(f"row {name}: bench {bench} has no stated source")
             points = values[name]
             corners = sorted({where.split()[0] for where, _ in points})
-            samples = sum(1 for where, _ in points if "sample" in where)
-            held = ", ".join(corners) + (f"; {samples} mismatch samples" if samples else "")
             figures = [value for _, value in points]
-            lines.append(f"| {spec.get('about', name)} | {number(min(figures))} | {number(typical(points))} | "
-                         f"{number(max(figures))} | {spec.get('unit', '')} | {limit_text(spec)} | {held} | "
+            if "statistic" in spec:
+                low, typ, high, held = statistic_row(spec, points)
+            else:
+                samples = sum(1 for where, _ in points if "sample" in where)
+                held = ", ".join(corners) + (f"; {samples} mismatch samples" if samples else "")
+                low, typ, high = min(figures), typical(points), max(figures)
+            lines.append(f"| {spec.get('about', name)} | {number(low)} | {number(typ)} | "
+                         f"{number(high)} | {spec.get('unit', '')} | {limit_text(spec)} | {held} | "
                          f"{SOURCE[bench]} | {bench} |")
     return lines
 

@@ -388,6 +388,13 @@ def code_of(params, where="parameters"):
     return int(code)
 
 
+def corner_of(params, where):
+    corner = params.get("corner")
+    if not isinstance(corner, str) or not corner:
+        raise ModelError(f"{where}: no corner name")
+    return corner
+
+
 # TRIM YIELD
 
 @dataclass(frozen=True)
@@ -560,10 +567,7 @@ def main(argv=None):
         rows = []
         for path in args.params:
             params = load_parameters(path)
-            corner = params.get("corner")
-            if not isinstance(corner, str) or not corner:
-                raise ModelError(f"{path}: no corner name")
-            rows += curves(switch_from(params, str(path)), corner)
+            rows += curves(switch_from(params, str(path)), corner_of(params, path))
         write_curves(rows, args.out)
         print(f"curves: {len(rows)} rows in {args.out} (nf_db is set equal to the passive loss)")
         return
@@ -572,10 +576,7 @@ def main(argv=None):
         rows = []
         for path in args.params:
             params = load_parameters(path)
-            corner = params.get("corner")
-            if not isinstance(corner, str) or not corner:
-                raise ModelError(f"{path}: no corner name")
-            rows.append((corner, code_of(params, str(path))))
+            rows.append((corner_of(params, path), code_of(params, str(path))))
         if len({corner for corner, _ in rows}) != len(rows):
             raise ModelError("a corner's parameters are given twice")
         with open(args.out, "w", newline="") as handle:

@@ -39,6 +39,22 @@ def test_extremes_do_not_follow_file_order(tmp_path):
     assert row_of(lines, "Insertion loss")[1:4] == ["0.9", "1", "1.25"]
 
 
+def test_a_3_sigma_row_gives_its_ends_and_mean():
+    lines = figures.table([(CASES / "rows.toml", CASES / "values.csv")])
+    offset = row_of(lines, "Offset")
+    # the two ends in file order +1.9, -1.5: min -1.5, mean +0.2, max +1.9
+    assert offset[1:4] == ["-1.5", "0.2", "1.9"]
+    assert offset[6] == "tt; mean and 3 sigma over 30 mismatch samples"
+
+
+def test_a_3_sigma_row_with_one_end_fails(tmp_path):
+    text = (CASES / "values.csv").read_text().strip().split("\n")
+    cut = tmp_path / "values.csv"
+    cut.write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(figures.FigureError, match="two ends"):
+        figures.table([(CASES / "rows.toml", cut)])
+
+
 def test_garbled_value_fails():
     with pytest.raises(figures.FigureError, match="not a number"):
         figures.table([(CASES / "rows.toml", CASES / "values_garbled.csv")])

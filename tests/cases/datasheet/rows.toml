@@ -12,3 +12,12 @@ figure = "buffer_loop.pm_deg"
 min = 60
 unit = "deg"
 about = "Phase margin"
+
+[[spec]]
+name = "offset"
+figure = "model_spread.cmp_offset_mv"
+max = 3
+unit = "mV"
+statistic = "3sigma"
+samples = 30
+about = "Offset"

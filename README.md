@@ -15,6 +15,20 @@ stage switch the arms. A scaled replica arm with a continuous-time comparator le
 on-chip binary search (SystemVerilog) find the code at which the replica, and so the
 arm, reads its target resistance.
 
+The datasheet is [docs/datasheet.md](docs/datasheet.md): pins, operating conditions, every
+figure with its minimum, typical and maximum and its source, the model's curves, the trim
+and the integration notes.
+
+## Setting up and running
+
+On a machine of this kind (the EDA tools and the sky130A kit installed, $PDK_ROOT,
+$FLOW_HOME and $PYTHON_EXE set), from the project's root:
+
+```
+bash tools/setup.sh    # installs what the project imports (pytest, numpy, matplotlib) and checks every tool
+bash .ci/run           # builds everything from source, runs the tests and the sign-off, prints the open items
+```
+
 ```
   VREF ──► dac4 (60-unit string, taps 30..45) ──► gbias_buf (gain 2) ──► VG_ON ──┬── C_DEC 39 pF
   IBIAS ─┘                 ▲ CODE[3:0]                                            │
@@ -72,8 +86,12 @@ the extracted core.
 | buffer phase margin, IBIAS 0.7 to 1.3 uA, codes 0 and 15, lines charged and idle | at least 60 deg | 82.2 deg (82.2 to 98.5) | ss_cold | schematic | buffer_loop |
 | whole circuit at tt: trims, switches, passes 2 GHz | at most 2.0 dB | 1.018 dB (TX and RX mode) | tt | extracted core | system |
 | whole circuit at every corner | at most 2.0 dB | 1.274 dB (0.938 to 1.274) | ff_hot | extracted core | system |
-| model insertion loss against the transistors | within 0.2 dB | not built (signoff/pending) | | | |
-| trim logic bench, reset test, flow slack and violations | 0 failures, no unknown output, no negative slack, 0 violations | not built (signoff/pending); the Icarus bench of tests/rtl/ passes 668 checks | | | |
+| model insertion loss at 2 GHz against the transistors | within 0.2 dB | 0.0047 dB (0.0041 to 0.0047) | ff_hot | model against extracted core | model |
+| trim logic: self-checking bench failures | 0 | 0 of 1294 checks (Verilator) | | RTL | logic_sim |
+| trim logic: unknown outputs after reset | 0 | 0 of 16 checks (Icarus) | | RTL | logic_sim |
+| trim logic after the stock flow: setup slack, slow and fast, 5% derate | at least 0 ns | +77.08 ns (slow) at a 100 ns clock | | routed netlist | logic_flow |
+| trim logic after the stock flow: hold slack, slow and fast, 5% derate | at least 0 ns | +0.125 ns (fast) | | routed netlist | logic_flow |
+| trim logic after the stock flow: routing DRC and antenna violations | 0 | 0 | | routed netlist | logic_flow |
 
 The project's own rows, each a case of the design reviews:
 
@@ -91,6 +109,7 @@ The project's own rows, each a case of the design reviews:
 | strap and via resistance, ANT to TX and ANT to RX | 0.1 to 1.2 ohm | 0.703 ohm each | every corner | extracted core | rf |
 | TX-mode and RX-mode path losses against each other | at most 0.05 dB | 0.0001 dB | tt | extracted core | rf |
 | each off device's share of its stack's swing at +10 dBm | 20 to 30% | 23.7 to 27.6% | ss_cold, ff_hot | extracted core | compression |
+| trim comparator input offset, 3 sigma about the mean over 30 mismatch samples, 25 C (the plan's budget) | at most 3 mV | 1.98 mV (mean 0.15 mV) | tt | extracted core, schematic comparator | model_spread |
 | drawn core alone: ANT to TX and ANT to RX on-resistance at VG 1.8 V (signoff/siatra_core.toml) | at most 12.2 ohm | 9.10 ohm (6.35 to 9.10) | ss_hot | extracted core | core_ron |
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml` (its report is
@@ -134,9 +153,10 @@ signoff/pending, which CI prints; a release is not cut while that list holds a r
 ## Building and testing
 
 The tools are those of the machine: ngspice 45 with XSPICE d_cosim and Icarus
-Verilog's libvvp, xschem, Magic, Icarus Verilog, the sky130A kit under $PDK_ROOT, KLayout's
-Python module ($PYTHON_EXE), and signoff. Python 3 with numpy and pytest runs the
-measurements and their tests.
+Verilog's libvvp, xschem, Magic, Icarus Verilog, Verilator 5.046, Yosys, OpenROAD with the
+stock flow at $FLOW_HOME, the sky130A kit under $PDK_ROOT, KLayout's Python module
+($PYTHON_EXE), and signoff. Python 3 with numpy, pytest and matplotlib runs the
+measurements, the model, the plots and their tests.
 
 | command | what it does |
 |---|---|
@@ -149,6 +169,11 @@ measurements and their tests.
 | `make bias-cost` | recorded run: the loss that the arms' gate and body resistors cost at ss_hot |
 | `make crossings` | recorded run: each block's shortest bench at the crossings of the ranges (docs/crossings.md) |
 | `make layout-png` | the drawn core as docs/siatra_core.png |
+| `make logic` | the trim logic's benches by hand: Verilator's self-checking bench and Icarus's reset test (build/logic/) |
+| `make flow` | siatra_trim through the stock OpenROAD flow, then its slack and violations (build/flow/) |
+| `make records` | recorded run: the model's curves at every corner and its trim yield (docs/records.md) |
+| `make -j 2 plots` | the datasheet's plots from their runs (docs/compression.png, mode_change.png, vg_code.png); `make model-plots` draws the model's (docs/model_rf.png, trim_yield.png) after `make records` |
+| `make datasheet-table DATASHEET_RUN=...` | the datasheet's table of figures from the last whole sign-off run of each configuration |
 | `make signoff` | `signoff run signoff/siatra.toml` |
 | `bash .ci/run` | what CI runs: install, build, test, sign off, print signoff/pending |
 
@@ -160,8 +185,11 @@ measurements and their tests.
 | layout/ | the core's Magic script (siatra_core.tcl with the arms' and ESD strings' drawing procedures), the extraction and junction scripts, the layout picture |
 | spice/ | siatra_core and siatra_top (hand-written), the matching inductor, the deep n-well junction cards |
 | rtl/ | siatra_trim and its d_cosim wrapper |
+| model/ | the model of errors (siatra_model.py) and the writer of its records |
+| flow/ | siatra_trim's stock OpenROAD flow: config.mk, the SDC, the run script and the slack script |
+| tools/ | the set-up script |
 | benches/ | ngspice decks and their Python measurements |
-| tests/ | pytest tests of the measurements and the trim logic (tests/rtl/ holds the Icarus bench) |
+| tests/ | pytest tests of the measurements, the model and the plots; tests/rtl/ holds the logic's self-checking bench (Verilator and Icarus) and reset test (Icarus); tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (siatra.toml, siatra_core.toml), the locked limits copy and the open items |
-| docs/ | design failures, the review record, the trim procedure, the ESD notes, the crossings, the layout picture |
+| docs/ | the datasheet and its plots (generators in docs/plots/, table by docs/datasheet_figures.py), the model's records, design failures, the review record, the trim procedure, the ESD notes, the crossings |
 | doc/ | the design review of the plan |

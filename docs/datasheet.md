@@ -1,0 +1,231 @@
+# siatra: SPDT transmit/receive switch macro, SKY130
+
+siatra connects one antenna port (ANT) to the on-chip transmit driver (TX) or to the LNA (RX)
+of a cellular-IoT transceiver, on SKY130. Each of its four arms is a stack of four nfet_01v8
+in deep n-well with feed-forward cap_mim_m3_1 capacitors across the stack, so an off stack
+shares the antenna's swing evenly between its devices. A production trim at 25 C sets the
+arms' on-gate voltage so that a scaled replica arm reads its target resistance; the trim
+takes out process and supply, and the insertion loss stays at most 1.5 dB at 2 GHz from -40
+to 105 C on a 2.5 to 3.6 V battery rail.
+
+- Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB, extracted core
+- Input 1 dB compression +22.9 dBm or more, TX mode (measured point, extracted core)
+- Mode change in 0.24 us; 63 uA from the battery
+- 4-bit on-gate voltage, 1.2 to 1.8 V in 40 mV steps, found by an on-chip binary search
+- ANT rated at 1 kV HBM, with a chip-level VBAT-VSS clamp
+- Core 137,000 um2 (both arms of each side, the antenna ESD strings, the replica)
+
+## Sources of the figures
+
+Every figure below names its source:
+- **extracted core**: the drawn core (layout/siatra_core.tcl) through Magic's extraction with
+  the drawing's strap and via resistance and the kit's deep n-well junction cards, simulated
+  in ngspice with the gate-bias generator, drivers and comparator as schematics (xschem
+  netlists with estimated wire loads) and the trim logic in co-simulation;
+- **schematic**: the blocks' xschem netlists alone;
+- **model**: model/siatra_model.py, whose parameters are taken from block runs of the
+  extracted core at the same corner (bench model), and which is held within 0.2 dB of the
+  extracted core's insertion loss at 2 GHz at every corner (row model_agreement);
+- **RTL** and **routed netlist**: the trim logic in Verilator and Icarus, and after the
+  kit's stock OpenROAD flow.
+
+The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (2.5 V, -40 C),
+ss_hot (2.5 V, 105 C) and ff_hot (3.6 V, 105 C), with the kit's resistor and capacitor
+corners moved with the process. Each corner runs at the trim code found at 25 C for its
+process and supply.
+
+## Block diagram
+
+```
+  VREF ──► dac4 (60-unit string, taps 30..45) ──► gbias_buf (gain 2) ──► VG_ON ──┬── C_DEC 39 pF
+  IBIAS ─┘                 ▲ CODE[3:0]                                            │
+                           │                                   TXEN ──► gate_drv (non-overlap, 4 lines)
+                 siatra_trim (SV) ◄── COMP ◄── comparator ◄── V_REP       │  │  │  │
+                   ▲ clk, rst_n, trim_start,        ▲ VTRIM      ▲         ▼  ▼  ▼  ▼
+                   │ code_in, code_load              │      replica_arm ◄── IREP (tester)
+                   ▼ code_out, trim_done, trim_fail  │
+        TX ──[arm_series]──┬──[arm_series]── RX            siatra_core (arms, ESD, replica)
+        TX ──[arm_shunt]── VSS   RX ──[arm_shunt]── VSS
+                          ANT ── esd_gnd, esd_vbat (four-diode strings)
+                           └── L_match to VSS (off-core, Q = 20 at 2 GHz) ── 50 ohm port
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| ANT, TX, RX | RF | 0 V DC | 50 ohm ports; ANT has the off-core matching inductor to VSS |
+| VBAT | supply | 2.5 to 3.6 V | gate-bias generator, comparator, deep n-wells, the ANT rail ESD string |
+| VDIG | supply | 1.62 to 1.98 V | trim logic, code and enable levels, non-overlap stage |
+| VSS | ground | 0 V | substrate |
+| TXEN | in | VDIG | 1 = TX mode (ANT to TX), 0 = RX mode (ANT to RX) |
+| VREF | in | 1.2 V | from the chip's bandgap; the DAC string draws about 0.5 uA |
+| IBIAS | in | 1 uA | sunk by the macro from the chip's bias block |
+| IREP | test in | at most 1 V | tester's replica current (1.424 mA) during the trim; open in operation |
+| VTRIM | test in | 250 mV | tester's comparator reference during the trim; open in operation |
+| clk, rst_n, trim_start | in | VDIG | trim logic; clk about 1 MHz |
+| code_in[3:0], code_load | in | VDIG | restore the fused code after power-up |
+| code_out[3:0], trim_done, trim_fail | out | VDIG | code in use (the code to fuse), end of search, search ended against a stop |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VBAT | 2.5 | 3.3 | 3.6 | V | |
+| VDIG | 1.62 | 1.8 | 1.98 | V | the corners run VDIG at 1.8 V |
+| temperature | -40 | 27 | 105 | C | trim at 25 C |
+| VREF | | 1.2 | | V | the trim absorbs its error when the chip's own bandgap supplies it during the trim |
+| IBIAS, sunk | 0.7 | 1.0 | 1.3 | uA | the buffer's phase margin is held over this range |
+| TX input power, in operation | | | +6 | dBm | the transmit driver's maximum; the switch compresses by 1 dB at +22.9 dBm at worst |
+| frequency | 0.5 | 2 | 3 | GHz | loss figures at 2 GHz; the model covers 0.5 to 3 GHz |
+| L_match | | 4.7 | | nH | off-core shunt inductor at ANT, Q = 20 at 2 GHz, part of every loss figure |
+| clk | | 1 | | MHz | the logic is timed at 10 MHz with a 5% derate |
+| ANT, HBM | | | 1 | kV | with the chip-level VBAT-VSS clamp (integration notes) |
+
+## Electrical characteristics
+
+Minimum and maximum are over the corners (and mismatch samples where the row has them); typ
+is the tt corner (the median where tt has several values: both modes, or mismatch samples).
+The table is written by docs/datasheet_figures.py from the values of the run that it names;
+each row's bench can be rerun alone with `make sim BENCH=NAME CORNER=CORNER`.
+
+<!-- figures: begin (written by docs/datasheet_figures.py; do not edit by hand) -->
+Figures of one whole `signoff run` of each configuration at commit 170bf09 (SIGNOFF PASS for both), 2026-12-23.
+
+| figure | min | typ (tt) | max | unit | limit | where held | source | bench |
+|---|---|---|---|---|---|---|---|---|
+| Insertion loss ANT to TX, 2 GHz, TX mode, after trim (extracted core) | 0.905 | 0.9932 | 1.254 | dB | at most 1.5 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
+| Isolation ANT to RX, 2 GHz, TX mode, after trim (extracted core) | 34.41 | 36.54 | 37.5 | dB | at least 30 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
+| Input 1 dB compression, 2 GHz, TX mode, transient (extracted core) | 22.9 | 24.09 | 24.65 | dBm | at least 10 dBm | ff_hot, ss_cold, ss_hot, tt | extracted core | compression |
+| Second harmonic at +5 dBm, 2 GHz, TX mode (stretch) | -65.63 | -63.82 | -60.74 | dBc | at most -50 dBc (stretch) | ff_hot, ss_cold, ss_hot, tt | extracted core | compression |
+| Mode change, control edge to loss within 0.1 dB of final, both edges | 0.202 | 0.203 | 0.2395 | us | at most 2 us | ff_hot, ss_cold, ss_hot, tt | extracted core | mode_change |
+| Battery current at 3.3 V and 27 C, TX mode and RX mode | 63.46 | 63.46 | 63.47 | uA | at most 120 uA | tt | extracted core | battery |
+| Replica on-resistance after the logic's trim at 25 C, against target | 1.64 | 3.534 | 3.534 | % | -10 to 10 % | ff_hot, ss_cold, tt | extracted core | trim |
+| Replica on-resistance after trim at 25 C, fixed-seed mismatch run | 0.03428 | 3.485 | 5.18 | % | -10 to 10 % | tt; 30 mismatch samples | extracted core | trim |
+| Phase margin of the gate-bias Miller buffer, at its lightest and heaviest load | 82.16 | 95.72 | 98.52 | deg | at least 60 deg | ff_hot, ss_cold, ss_hot, tt | schematic | buffer_loop |
+| Whole circuit: trims itself, switches, and passes 2 GHz on the selected path in each mode | 1.017 | 1.017 | 1.018 | dB | at most 2 dB | tt | extracted core | system |
+| Whole circuit at every corner: selected-path loss in each mode | 0.9376 | 1.017 | 1.274 | dB | at most 2 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | system |
+| Model insertion loss at 2 GHz against the transistors at the same corner | 0.0041 | 0.0042 | 0.0047 | dB | at most 0.2 dB | ff_hot, ss_cold, ss_hot, tt | model against the extracted core | model |
+| Trim logic: self-checking bench around the model, failures | 0 | 0 | 0 |  | at most 0 | tt | RTL | logic_sim |
+| Trim logic: outputs unknown after reset | 0 | 0 | 0 |  | at most 0 | tt | RTL | logic_sim |
+| Trim logic after the stock flow: worst setup slack, slow and fast corners | 77.08 | 77.08 | 77.08 | ns | at least 0 ns | tt | routed netlist | logic_flow |
+| Trim logic after the stock flow: worst hold slack, slow and fast corners | 0.125 | 0.125 | 0.125 | ns | at least 0 ns | tt | routed netlist | logic_flow |
+| Trim logic after the stock flow: routing and DRC violations | 0 | 0 | 0 |  | at most 0 | tt | routed netlist | logic_flow |
+| Series arm: codes to spare below its 7.5 ohm landing code | 4 | 8 | 12 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
+| Series arm: codes to spare above its 7.5 ohm landing code | 3 | 7 | 11 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
+| Trim with IREP open ends with trim_fail = 1 | 1 | 1 | 1 |  | at least 1 | tt | extracted core | trim_open |
+| IREP forced at 8 V compliance before VBAT: largest replica device Vds | 0.8691 | 0.8691 | 0.8691 | V | at most 1.98 V | tt | extracted core | irep_first |
+| IREP forced at 8 V compliance before VBAT: comparator input gate voltage | 3.052 | 3.052 | 3.052 | V | at most 5.5 V | tt | extracted core | irep_first |
+| VG_ON step against 40 mV, worst of codes 0 to 15, through dac4 and gbias_buf | 0.05349 | 0.05961 | 0.06737 | mV | at most 5 mV | ff_hot, ss_cold, ss_hot, tt | schematic | vg_code |
+| VG_ON's peak over 25 us or more after power-up (code 15 and the landing code) and after a code step from 0 to 15, against the nfet_01v8 gate rating | 1.398 | 1.658 | 1.799 | V | at most 1.98 V | ff_hot, ss_cold, ss_hot, tt | schematic | vg_settle |
+| ANT's voltage at the 1 kV HBM peak (0.67 A) each way, against the arms' gate-oxide limit: margin | 0.214 | 0.5273 | 1.454 | V | at least 0 V | ff_hot, ss_cold, ss_hot, tt | schematic strings, kit ESD cards | esd |
+| Whole circuit: VG_ON within 2 mV of its settled value over each 2 GHz window, TX and RX mode | 0.08 | 0.095 | 0.11 | mV | at most 2 mV | ff_hot, ss_cold, ss_hot, tt | extracted core | system |
+| Drawn core: strap and via resistance in the simulated ANT-to-TX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
+| Drawn core: strap and via resistance in the simulated ANT-to-RX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
+| Drawn core: TX-mode ANT-to-TX loss against RX-mode ANT-to-RX loss, 2 GHz | 8.662e-05 | 8.662e-05 | 8.662e-05 | dB | at most 0.05 dB | tt | extracted core | rf |
+| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: largest | 27.48 | - | 27.56 | % | at most 30 % | ff_hot, ss_cold | extracted core | compression |
+| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: smallest | 23.75 | - | 24.22 | % | at least 20 % | ff_hot, ss_cold | extracted core | compression |
+| Trim comparator input offset, 3 sigma over the fixed-seed mismatch run (the plan's budget) | -1.689 | 0.1465 | 1.982 | mV | at most 3 mV | tt; mean and 3 sigma over 30 mismatch samples | extracted core | model_spread |
+| Drawn core: ANT-to-TX on-resistance at VG 1.8 V, straps and vias included | 6.353 | 7.043 | 9.098 | ohm | at most 12.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | core_ron |
+| Drawn core: ANT-to-RX on-resistance at VG 1.8 V, straps and vias included | 6.353 | 7.043 | 9.098 | ohm | at most 12.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | core_ron |
+<!-- figures: end -->
+
+## Against frequency and code (model)
+
+![Insertion loss, isolation and return loss against frequency, model with extracted points](model_rf.png)
+
+The curves are the model of errors at each corner's trimmed code; the diamonds are the
+extracted core at 2 GHz (bench rf). The model takes each arm's on-resistance against code,
+the off arms' capacitance and loss, and the loading at ANT, TX and RX from block runs of the
+extracted core at the same corner (bench model), and stays within 0.005 dB of the extracted
+core's loss at 2 GHz at every corner (row model_agreement). The tables of docs/records.md
+(`make records`) give every figure at 0.5 to 3 GHz and against code; in short, at the
+trimmed code, TX mode:
+
+| frequency | insertion loss | isolation | return loss at ANT | return loss at TX |
+|---|---|---|---|---|
+| 1.5 GHz | 1.17 to 1.67 dB | 37.1 to 40.3 dB | 11.6 to 14.0 dB | 18.5 to 21.4 dB |
+| 2 GHz | 0.91 to 1.26 dB | 34.3 to 37.5 dB | 22.1 to 26.6 dB | 17.0 to 20.2 dB |
+| 2.5 GHz | 1.19 to 1.47 dB | 32.5 to 35.9 dB | 11.4 to 14.3 dB | 10.7 to 12.9 dB |
+
+The match is narrow: L_match resonates the 1.3 pF that the core presents at ANT at 2 GHz (its
+own loading, about 1 pF, with the off RX side), and at 0.5 GHz the
+inductor's 15 ohm to ground takes 7 to 7.6 dB. RX mode mirrors TX mode within 0.01 dB. The
+noise figure of the receive path is not simulated: it is set equal to the RX path's
+passive loss (0.91 to 1.26 dB at 2 GHz). Against code at 2 GHz the TX loss falls from 1.29
+dB (code 0) to 0.90 dB (code 15) at tt; at ss_hot, code 0 would give 1.60 dB, which is why
+each part runs at its trimmed code.
+
+## Power handling
+
+![Output against input power, 2 GHz, TX mode, extracted core](compression.png)
+
+The input 1 dB compression point is the measured point of a transient sweep from -5 to +27
+dBm at 2 GHz on the extracted core (bench compression), not an extrapolation. At every corner
+the ground ESD string at ANT sets it: at the first compressed level it carries 44 to 75 mA
+peak, against 0.7 to 5.5 mA in the off stacks. The second harmonic at +5 dBm is the
+specification's stretch row.
+
+## Mode change
+
+![Mode change at 2 GHz, tt, extracted core](mode_change.png)
+
+From a TXEN edge, the selected path's loss is within 0.1 dB of its final value after about
+0.2 us (bench mode_change). The non-overlap stage opens the old path before it closes the
+new one, so the two paths never conduct together.
+
+## Gate bias
+
+![VG_ON against code](vg_code.png)
+
+VG_ON is 1.2 V + 40 mV a code, from a 60-unit res_high_po string (taps 30 to 45) on VREF and
+a gain-of-two Miller buffer in g5v0d10v5 devices on VBAT. It sits 1.5 to 2.7 mV below the
+ideal line, and no step differs from 40 mV by more than 0.07 mV (bench vg_code). The buffer
+slews at about 0.5 V/us and approaches each code from below, without overshoot, at power-up
+and at a code step.
+
+## Trim
+
+The tester's steps and pin states are in docs/trim_procedure.md. In short: at 25 C, with the
+chip's own bandgap and bias block supplying VREF and IBIAS, the tester forces 1.424 mA into
+IREP and 250 mV on VTRIM, pulses trim_start, waits for trim_done (25 clocks) and fuses
+code_out unless trim_fail is set.
+
+![Landing code and replica error under mismatch, model](trim_yield.png)
+
+The model draws 10,000 parts (seed 1) with the spreads of the 30-sample mismatch run at tt,
+25 C (bench model_spread: the replica's own spread 0.21%, the comparator's offset 0.15 mV
+mean and 0.61 mV sigma, VG_ON 8.1 mV sigma through the DAC and buffer) and repeats the
+search on each. Every part lands within the 10% window at tt, ss_cold and ff_hot (the latter
+two with the tt spreads on their own corner's tables): at tt on codes 7 to 9 with the
+replica +3.2% on average, and within -0.6 to +8.8% at the three corners (docs/records.md).
+The transistors' own 30-sample run lands within +0.03 to +5.2% (row replica_ron_mismatch).
+
+## Integration notes
+
+- **L_match.** 4.7 nH to VSS at ANT, with a Q of 20 at 2 GHz (2.95 ohm in series in the
+  simulated model, spice/lmatch.spice), off the core. It resonates what the core presents at ANT in TX mode; it
+  was chosen once at tt on the extracted core and every figure includes it.
+- **VREF and IBIAS.** VREF is 1.2 V from the chip's bandgap and IBIAS 1 uA sunk by the
+  chip's bias block, both also during the trim, so the trim takes out their untrimmed error.
+  The buffer and the comparator take their current from IBIAS; no block biases itself.
+- **Power-up order and loading the code.** Apply VBAT and VDIG, then VREF and IBIAS. Hold
+  rst_n low until VDIG is up; release it, and after two clocks of the reset synchroniser load
+  the fused code with code_in and a one-clock code_load pulse. The code may be loaded at any
+  time after the reset's release: VG_ON settles to its code within about 2.5 us of a code step
+  (benches vg_code and vg_settle) and within about 6 us of the supplies at power-up (bench vg_settle), and never
+  passes its settled value on the way. Switch only once VG_ON has settled.
+- **ESD.** ANT is rated at 1 kV HBM. Its rail string ends on VBAT, so the chip needs a
+  VBAT-VSS clamp that holds about 1 V plus 1 ohm at 0.67 A (docs/esd.md); 2 kV does not fit
+  four diodes to VBAT behind such a clamp.
+- **Test pins.** IREP and VTRIM are left open in operation; the comparator is off when
+  TRIM_EN is low, and its output reads 0.
+
+## Layout
+
+![The drawn core](siatra_core.png)
+
+The core is 137,000 um2. Each side's series arm is a column of four 480 um devices, each in
+its own deep n-well, with each feed-forward capacitor in the gap of the node it serves; the
+TX side mirrors the RX side about the replica. The path from the ANT pin to each port pin
+holds 0.70 ohm of straps and vias, which every figure carries.
