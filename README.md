@@ -19,16 +19,6 @@ The datasheet is [docs/datasheet.md](docs/datasheet.md): pins, operating conditi
 figure with its minimum, typical and maximum and its source, the model's curves, the trim
 and the integration notes.
 
-## Setting up and running
-
-On a machine of this kind (the EDA tools and the sky130A kit installed, $PDK_ROOT,
-$FLOW_HOME and $PYTHON_EXE set), from the project's root:
-
-```
-bash tools/setup.sh    # installs what the project imports (pytest, numpy, matplotlib) and checks every tool
-bash .ci/run           # builds everything from source, runs the tests and the sign-off, prints the open items
-```
-
 ```
   VREF ──► dac4 (60-unit string, taps 30..45) ──► gbias_buf (gain 2) ──► VG_ON ──┬── C_DEC 39 pF
   IBIAS ─┘                 ▲ CODE[3:0]                                            │
@@ -42,25 +32,6 @@ bash .ci/run           # builds everything from source, runs the tests and the s
                           ANT ── esd_gnd, esd_vbat (four-diode strings)
                            └── L_match to VSS (off-core, Q = 20 at 2 GHz) ── 50 ohm port
 ```
-
-## Pins
-
-| pin | direction | domain | function |
-|---|---|---|---|
-| ANT, TX, RX | RF | 0 V DC | 50 ohm ports; ANT has the off-core matching inductor to VSS |
-| VBAT | supply | 2.5 to 3.6 V | bias generator, comparator, deep n-wells, ESD rail string |
-| VDIG | supply | 1.62 to 1.98 V | trim logic, code and enable levels, non-overlap stage |
-| VSS | ground | 0 V | the substrate |
-| TXEN | in | VDIG | 1 = TX mode (ANT to TX), 0 = RX mode (ANT to RX) |
-| VREF | in | 1.2 V | from the chip's bandgap, at most 2 uA |
-| IBIAS | in | 1 uA | sunk by the macro from the chip's bias block |
-| IREP | test in | at most 1 V | tester's replica current (1.424 mA) during the trim; open in operation |
-| VTRIM | test in | 250 mV | tester's comparator reference during the trim; open in operation |
-| clk, rst_n, trim_start | in | VDIG | trim logic, clk about 1 MHz |
-| code_in[3:0], code_load | in | VDIG | restore the fused code after power-up |
-| code_out[3:0], trim_done, trim_fail | out | VDIG | code in use (the code to fuse), end of search, search ended against a stop |
-
-The tester's steps and pin states are in docs/trim_procedure.md.
 
 ## Results
 
@@ -113,10 +84,13 @@ The project's own rows, each a case of the design reviews:
 | drawn core alone: ANT to TX and ANT to RX on-resistance at VG 1.8 V (signoff/siatra_core.toml) | at most 12.2 ohm | 9.10 ohm (6.35 to 9.10) | ss_hot | extracted core | core_ron |
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml` (its report is
-build/signoff/siatra/spec/table.md), the run that `.ci/run` made on a clean clone of this
-tree with an empty HOME: SIGNOFF OPEN, 24 of 30 rows met and the other six (the model and
-the logic, not built) on signoff/pending, both planted faults caught, and SIGNOFF PASS for
-signoff/siatra_core.toml; 95 tests passed; the whole CI run took 481 s on 8 cores.
+build/signoff/siatra/spec/table.md), the run that `.ci/run` made on a clean clone of commit
+6c3a2f9 in a folder with capitals in its name, with an empty HOME and the environment cleared
+to PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE: SIGNOFF PASS, all 31 rows met, three
+planted faults caught; SIGNOFF PASS for signoff/siatra_core.toml with its layout fault; 228
+tests passed; the whole CI run took 572 s on 8 cores. Its values are identical to those of
+the run that wrote the datasheet's table. signoff/pending holds only lines of the plan's
+budget that the design misses while every row holds.
 The trim codes that the search finds at 25 C are 8 (tt), 11 (ss_cold, ss_hot) and 5
 (ff_hot); rf, system and trim print the same code at each corner. Each row can be rerun alone
 with `make sim BENCH=NAME CORNER=CORNER`. signoff/siatra_core.toml holds the drawn core to
@@ -141,6 +115,35 @@ or more.
 ANT is rated at 1 kV HBM. The rail string ends on VBAT, so the chip needs a VBAT-VSS clamp
 that holds about 1 V plus 1 ohm at 0.67 A; docs/esd.md gives the integration notes.
 
+## Setting up and running
+
+On a machine of this kind (the EDA tools and the sky130A kit installed, $PDK_ROOT,
+$FLOW_HOME and $PYTHON_EXE set), from the project's root:
+
+```
+bash tools/setup.sh    # installs what the project imports (pytest, numpy, matplotlib) and checks every tool
+bash .ci/run           # builds everything from source, runs the tests and the sign-off, prints the open items
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| ANT, TX, RX | RF | 0 V DC | 50 ohm ports; ANT has the off-core matching inductor to VSS |
+| VBAT | supply | 2.5 to 3.6 V | bias generator, comparator, deep n-wells, ESD rail string |
+| VDIG | supply | 1.62 to 1.98 V | trim logic, code and enable levels, non-overlap stage |
+| VSS | ground | 0 V | the substrate |
+| TXEN | in | VDIG | 1 = TX mode (ANT to TX), 0 = RX mode (ANT to RX) |
+| VREF | in | 1.2 V | from the chip's bandgap, at most 2 uA |
+| IBIAS | in | 1 uA | sunk by the macro from the chip's bias block |
+| IREP | test in | at most 1 V | tester's replica current (1.424 mA) during the trim; open in operation |
+| VTRIM | test in | 250 mV | tester's comparator reference during the trim; open in operation |
+| clk, rst_n, trim_start | in | VDIG | trim logic, clk about 1 MHz |
+| code_in[3:0], code_load | in | VDIG | restore the fused code after power-up |
+| code_out[3:0], trim_done, trim_fail | out | VDIG | code in use (the code to fuse), end of search, search ended against a stop |
+
+The tester's steps and pin states are in docs/trim_procedure.md.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command (signoff 1.6 here), which this project
@@ -148,7 +151,15 @@ needs and does not contain. `signoff run signoff/siatra.toml` runs every bench t
 row of the specification names, at its corners and mismatch samples, and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the list of open items,
-signoff/pending, which CI prints; a release is not cut while that list holds a row.
+signoff/pending, which CI prints; a release is not cut while that list holds a row of the
+specification or a part not built. What it holds now are lines of the plan's budget that the
+design misses while every row holds, each with its figure.
+
+`signoff run signoff/siatra.toml --release`, run once on this tree at commit 6c3a2f9 (the
+commit that CI ran above; the later commits change only documents), ended SIGNOFF PASS: lock,
+spec (31 of 31 rows) and faults (3 of 3) passed, with logic, liberty, arcs, reference,
+rebuilt and goals not applicable to a transistor-level macro. The CI run beside it ended
+SIGNOFF PASS for both configurations.
 
 ## Building and testing
 

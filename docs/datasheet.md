@@ -59,7 +59,7 @@ process and supply.
 | VDIG | supply | 1.62 to 1.98 V | trim logic, code and enable levels, non-overlap stage |
 | VSS | ground | 0 V | substrate |
 | TXEN | in | VDIG | 1 = TX mode (ANT to TX), 0 = RX mode (ANT to RX) |
-| VREF | in | 1.2 V | from the chip's bandgap; the DAC string draws about 0.5 uA |
+| VREF | in | 1.2 V | from the chip's bandgap; the DAC string draws 1.25 to 1.56 uA (bench vg_code, schematic) |
 | IBIAS | in | 1 uA | sunk by the macro from the chip's bias block |
 | IREP | test in | at most 1 V | tester's replica current (1.424 mA) during the trim; open in operation |
 | VTRIM | test in | 250 mV | tester's comparator reference during the trim; open in operation |
@@ -172,7 +172,8 @@ specification's stretch row.
 
 From a TXEN edge, the selected path's loss is within 0.1 dB of its final value after about
 0.2 us (bench mode_change). The non-overlap stage opens the old path before it closes the
-new one, so the two paths never conduct together.
+new one: at every corner and both edges the bench reads no time when both series arms'
+gates stand above the on level together (t_overlap_ns = 0, CI run).
 
 ## Gate bias
 

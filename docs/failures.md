@@ -270,3 +270,10 @@ of the AC value.
 signoff's start-up file (spice/.spiceinit in its output folder) sets ngbehavior=hsa and
 numdgt=10. A deck from a run folder rerun by hand without it read the series arm at 8.124
 ohm against 8.223 ohm. Reruns by hand set SPICE_USERINIT_DIR to that output's spice/ folder.
+
+## The spreads deck could not read a large comparator offset
+Run on a copy with the comparator slip of tests/faults/comparator_input_short_l.patch, the
+deck model_spread printed no cmp_offset_mv in any sample: it bisected VTRIM over V_REP +- 20
+mV, and the slip puts the trip point about 95 mV away. The row comparator_offset then failed
+as not measured rather than as missed. The deck now bisects over V_REP +- 250 mV (kept at or
+above 0 V) in 16 steps, to 8 uV, and reads 94.5 mV mean on the slip.
