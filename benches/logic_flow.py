@@ -13,17 +13,18 @@ antenna violations, and last the three figures of the rows:
 Exits non-zero, printing none of those, when a tool, file, report or value is missing
 or cannot be read.
 """
-import argparse
 import json
 import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic_sim import BenchError, run, run_folder  # noqa: E402
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
 PLATFORM = "sky130hd"
@@ -36,7 +37,7 @@ ROUTE_DRC_KEY = "detailedroute__route__drc_errors"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class FlowError(Exception):
+class FlowError(BenchError):
     pass
 
 
@@ -120,16 +121,6 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def run(command, log, env):
-    """One tool run, its output in log; FlowError with the log's tail if it fails."""
-    with open(log, "w") as out:
-        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env,
-                                cwd=ROOT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
-        raise FlowError(f"{command[0]} exited with {result.returncode} (log {log}):\n{tail}")
-
-
 def flow(out):
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -142,7 +133,7 @@ def flow(out):
         shutil.rmtree(work)  # the flow's make would take an old run as up to date
     work.mkdir(parents=True)
     env = dict(os.environ, TMPDIR="/tmp", HOME=str(work / "home"))
-    run(["bash", str(FLOW_SCRIPT), str(work)], out / "flow.log", env)
+    run(["bash", str(FLOW_SCRIPT), str(work)], out / "flow.log", ROOT, env)
 
     results = work / "results" / PLATFORM / DESIGN / VARIANT
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
@@ -151,7 +142,7 @@ def flow(out):
             raise FlowError(f"the flow wrote no {results / name}")
     env["SIATRA_FLOW_RESULTS"] = str(results)
     slack_log = out / "slack.log"
-    run(["openroad", "-exit", "-no_init", "-threads", "1", str(SLACK_SCRIPT)], slack_log, env)
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(SLACK_SCRIPT)], slack_log, ROOT, env)
     slacks = parse_slack(read(slack_log))
     drc_errors = parse_route_json(read(logs / "5_2_route.json"))
     antenna = parse_antenna(read(logs / "5_2_route.log"))
@@ -159,18 +150,12 @@ def flow(out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    out = args.out or os.environ.get("SIGNOFF_DIR")
-    if not out:
-        print("logic_flow: no run folder: give --out or run under signoff", file=sys.stderr)
+    out = run_folder(argv, __doc__, "logic_flow")
+    if out is None:
         return 1
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     try:
         lines = flow(out)
-    except (FlowError, OSError) as error:
+    except (BenchError, OSError) as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

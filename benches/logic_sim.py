@@ -61,16 +61,30 @@ def failed_lines(text):
     return [line for line in text.splitlines() if line.startswith("FAIL")]
 
 
-def run(command, log, cwd):
+def run(command, log, cwd, env=None):
     """One tool run, its output kept in log; BenchError with the log's tail if it fails."""
     with open(log, "w") as out:
-        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd,
+        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd, env=env,
                                 stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"{Path(command[0]).name} exited with {result.returncode} (log {log}):\n{tail}")
     return text
+
+
+def run_folder(argv, doc, name):
+    """The bench's run folder, made: --out when run by hand, else $SIGNOFF_DIR; None
+    (after saying so) when neither is given."""
+    parser = argparse.ArgumentParser(description=doc.split("\n")[0])
+    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
+    out = parser.parse_args(argv).out or os.environ.get("SIGNOFF_DIR")
+    if not out:
+        print(f"{name}: no run folder: give --out or run under signoff", file=sys.stderr)
+        return None
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    return out
 
 
 def self_checking(out):
@@ -96,15 +110,9 @@ def reset_test(out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    out = args.out or os.environ.get("SIGNOFF_DIR")
-    if not out:
-        print("logic_sim: no run folder: give --out or run under signoff", file=sys.stderr)
+    out = run_folder(argv, __doc__, "logic_sim")
+    if out is None:
         return 1
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     try:
         for tool in TOOLS:
             if shutil.which(tool) is None:
