@@ -8,16 +8,20 @@ arms' on-gate voltage so that a scaled replica arm reads its target resistance; 
 takes out process and supply, and the insertion loss stays at most 1.5 dB at 2 GHz from -40
 to 105 C on a 2.5 to 3.6 V battery rail.
 
-- Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB, extracted core
+- Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB (extracted core)
 - Input 1 dB compression +22.9 dBm or more, TX mode (measured point, extracted core)
-- Mode change in 0.24 us; 63 uA from the battery
+- Mode change in 0.24 us; 63 uA from the battery (extracted core, schematic bias blocks)
 - 4-bit on-gate voltage, 1.2 to 1.8 V in 40 mV steps, found by an on-chip binary search
 - ANT rated at 1 kV HBM, with a chip-level VBAT-VSS clamp
 - Core 137,000 um2 (both arms of each side, the antenna ESD strings, the replica)
 
 ## Sources of the figures
 
-Every figure below names its source:
+Unless a line names another run, every figure in this datasheet comes from one whole `signoff
+run` of each configuration at commit 170bf09 (the run named in the table below); the CI runs of
+commits 6c3a2f9 and 54e1995, on clean clones, gave the same values. The model's curves and
+yields come from `make records` at commit fb4c0ef (docs/records.md), and each plot names its
+runs in its footnote. Every figure names its source:
 - **extracted core**: the drawn core (layout/siatra_core.tcl) through Magic's extraction with
   the drawing's strap and via resistance and the kit's deep n-well junction cards, simulated
   in ngspice with the gate-bias generator, drivers and comparator as schematics (xschem
@@ -162,8 +166,8 @@ each part runs at its trimmed code.
 
 The input 1 dB compression point is the measured point of a transient sweep from -5 to +27
 dBm at 2 GHz on the extracted core (bench compression), not an extrapolation. At every corner
-the ground ESD string at ANT sets it: at the first compressed level it carries 44 to 75 mA
-peak, against 0.7 to 5.5 mA in the off stacks. The second harmonic at +5 dBm is the
+the ground ESD string at ANT sets it: at the P1dB level it carries 44 to 75 mA peak, against
+0.4 to 5.5 mA in the off stacks (peak_*_ma_at_p1db of the CI run of 54e1995). The second harmonic at +5 dBm is the
 specification's stretch row.
 
 ## Mode change
@@ -180,10 +184,11 @@ gates stand above the on level together (t_overlap_ns = 0, CI run).
 ![VG_ON against code](vg_code.png)
 
 VG_ON is 1.2 V + 40 mV a code, from a 60-unit res_high_po string (taps 30 to 45) on VREF and
-a gain-of-two Miller buffer in g5v0d10v5 devices on VBAT. It sits 1.5 to 2.7 mV below the
-ideal line, and no step differs from 40 mV by more than 0.07 mV (bench vg_code). The buffer
-slews at about 0.5 V/us and approaches each code from below, without overshoot, at power-up
-and at a code step.
+a gain-of-two Miller buffer in g5v0d10v5 devices on VBAT (schematic). It sits 1.5 to 2.7 mV
+below the ideal line at tt, ss_cold and ff_hot (bench vg_code, the runs named in the plot),
+and no step differs from 40 mV by more than 0.07 mV at any corner (row vg_on_step_error). The
+buffer slews at about 0.5 V/us and approaches each code from below, without overshoot, at
+power-up and at a code step (bench vg_settle, row vg_on_power_up_peak).
 
 ## Trim
 
@@ -214,7 +219,8 @@ The transistors' own 30-sample run lands within +0.03 to +5.2% (row replica_ron_
   rst_n low until VDIG is up; release it, and after two clocks of the reset synchroniser load
   the fused code with code_in and a one-clock code_load pulse. The code may be loaded at any
   time after the reset's release: VG_ON settles to its code within about 2.5 us of a code step
-  (benches vg_code and vg_settle) and within about 6 us of the supplies at power-up (bench vg_settle), and never
+  (vg_settle_us of benches vg_code and vg_settle, schematic, CI run) and within about 6 us of
+  the supplies at power-up (bench vg_settle), and never
   passes its settled value on the way. Switch only once VG_ON has settled.
 - **ESD.** ANT is rated at 1 kV HBM. Its rail string ends on VBAT, so the chip needs a
   VBAT-VSS clamp that holds about 1 V plus 1 ohm at 0.67 A (docs/esd.md); 2 kV does not fit

@@ -43,12 +43,13 @@ place, about one code (6% of R_on) at the fast corner.
 
 ## What to expect
 
-On the extracted core the search lands at code 8 at tt, 11 at slow process on 2.5 V and 5
-at fast process on 3.6 V, with the replica within +1.6 to +3.6% of its target (bench trim,
-row replica_ron). Over the 30-sample mismatch run at tt it lands within +0.03 to +5.2%
-(row replica_ron_mismatch). The model of errors draws 10,000 parts from the spreads of the
-mismatch run and puts every one inside the 10% window at each of those three corners, on
-codes 7 to 9 at tt (docs/records.md).
+In the CI run of commit 54e1995, on the extracted core, the search lands at code 8 at tt,
+11 at slow process on 2.5 V and 5 at fast process on 3.6 V, with the replica within +1.6
+to +3.6% of its target (bench trim, row replica_ron). Over the 30-sample mismatch run at
+tt it lands within +0.03 to +5.2% (row replica_ron_mismatch). The model of errors draws
+10,000 parts from the spreads of the mismatch run and puts every one inside the 10% window
+at each of those three corners, on codes 7 to 9 at tt (`make records` at commit fb4c0ef,
+docs/records.md).
 
 In the field the controller loads the fused code through code_in and a one-clock
 code_load pulse after every power-up, at least two clocks after rst_n is released. VG_ON
