@@ -85,10 +85,11 @@ The project's own rows, each a case of the design reviews:
 
 Every figure above comes from one whole `signoff run signoff/siatra.toml` (its report is
 build/signoff/siatra/spec/table.md), the run that `.ci/run` made on a clean clone of commit
-6c3a2f9 in a folder with capitals in its name, with an empty HOME and the environment cleared
-to PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE: SIGNOFF PASS, all 31 rows met, three
-planted faults caught; SIGNOFF PASS for signoff/siatra_core.toml with its layout fault; 228
-tests passed; the whole CI run took 572 s on 8 cores. Its values are identical to those of
+b6b211a (/tmp/tmp.Rdhty0SU4C, a folder with capitals in its name), with an empty HOME and the
+environment cleared to PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE: SIGNOFF PASS, all 31
+rows met, three planted faults caught; SIGNOFF PASS for signoff/siatra_core.toml with its
+layout fault; 228 tests passed; the whole CI run took 595 s on 8 cores. Clean clones of
+6c3a2f9 and 54e1995 had passed the same way (572 and 550 s). Its values are identical to those of
 the run that wrote the datasheet's table. signoff/pending holds only lines of the plan's
 budget that the design misses while every row holds.
 The trim codes that the search finds at 25 C are 8 (tt), 11 (ss_cold, ss_hot) and 5
@@ -155,8 +156,8 @@ signoff/pending, which CI prints; a release is not cut while that list holds a r
 specification or a part not built. What it holds now are lines of the plan's budget that the
 design misses while every row holds, each with its figure.
 
-`signoff run signoff/siatra.toml --release`, run once on this tree at commit 6c3a2f9 (the
-commit that CI ran above; the later commits change only documents), ended SIGNOFF PASS: lock,
+`signoff run signoff/siatra.toml --release`, run once on this tree at commit 6c3a2f9 (later
+commits change documents and share a helper between the two logic benches), ended SIGNOFF PASS: lock,
 spec (31 of 31 rows) and faults (3 of 3) passed, with logic, liberty, arcs, reference,
 rebuilt and goals not applicable to a transistor-level macro. The CI run beside it ended
 SIGNOFF PASS for both configurations.
