@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout extract test signoff sim clean bias-cost logic flow
+.PHONY: all netlist rtl layout cells extract test signoff sim clean bias-cost logic flow
 
-all: netlist rtl extract
+all: netlist rtl extract cells
 
 netlist: $(NETLISTS)
 
@@ -28,6 +28,21 @@ build/layout/siatra_core.gds: layout/siatra_core.tcl $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/siatra_core.tcl >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# DRAWN LEAF CELLS
+# Each bias and control cell is drawn by its own script in a folder of its own
+# (build/cells/CELL/CELL.gds), since Magic names its generated devices per run.
+DRAWN := dac4 gbias_buf comparator gate_drv
+DRAWN_GDS := $(foreach c,$(DRAWN),build/cells/$(c)/$(c).gds)
+cells: $(DRAWN_GDS)
+
+define drawn_cell
+build/cells/$(1)/$(1).gds: layout/$(1).tcl layout/arms.tcl
+	@mkdir -p build/cells/$(1)
+	$$(MAGIC) layout/$(1).tcl >build/cells/$(1)/magic.log 2>&1 || { tail -20 build/cells/$(1)/magic.log; exit 1; }
+	@test -s $$@ || { echo "Magic wrote no $$@"; tail -20 build/cells/$(1)/magic.log; exit 1; }
+endef
+$(foreach c,$(DRAWN),$(eval $(call drawn_cell,$(c))))
 
 extract: build/layout/siatra_core_own.spice build/layout/core_junctions.spice
 
@@ -88,10 +103,12 @@ crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 $(CROSSING_FLAGS) --out build/crossings
 
-# The drawn core as a picture for the docs, from its GDS (KLayout's Python module)
+# The drawn core and the drawn bias and control cells as pictures for the docs, from
+# their GDS (KLayout's Python module); the cells stand left to right as DRAWN lists them
 .PHONY: layout-png
-layout-png: build/layout/siatra_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/siatra_core.gds docs/siatra_core.png --cell siatra_core --width 1000
+layout-png: build/layout/siatra_core.gds $(DRAWN_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py docs/siatra_core.png build/layout/siatra_core.gds:siatra_core --width 1000
+	$(PYTHON_EXE) layout/plot_layout.py docs/bias_cells.png $(foreach c,$(DRAWN),build/cells/$(c)/$(c).gds:$(c)) --width 1000
 
 # RECORDS
 # Recorded run, outside CI: the model's curves at every corner against code from 0.5 to
@@ -126,7 +143,8 @@ datasheet-table:
 	@test -n "$(DATASHEET_RUN)" || { echo "name the run: DATASHEET_RUN=..."; exit 1; }
 	$(PYTHON) docs/datasheet_figures.py --run "$(DATASHEET_RUN)" \
 		signoff/siatra.toml build/signoff/siatra/spec/values.csv \
-		signoff/siatra_core.toml build/signoff/siatra_core/spec/values.csv
+		signoff/siatra_core.toml build/signoff/siatra_core/spec/values.csv \
+		$(foreach c,$(DRAWN),signoff/$(c).toml build/signoff/$(c)/spec/values.csv)
 
 # DATASHEET PLOTS
 # Each PNG in docs/ comes from its generator (docs/plots/) and the runs that it reads. signoff

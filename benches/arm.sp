@@ -1,14 +1,27 @@
-* arm: series arm on-resistance against the gate code
+* arm: the drawn series arm's on-resistance against the gate code
 .param vdd=3.3 vdig=1.8
 
-* SUPPLIES AND GATE
+* SUPPLIES AND GATE LINES
+* TX series line at the code's VG_ON, every other line at 0 V
 vbat vbat 0 {vdd}
-vg g 0 1.2
+vgnd vss 0 0
+vg txs 0 1.2
+vrxs rxs 0 0
+vtxsh txsh 0 0
+vrxsh rxsh 0 0
+vvg vg 0 1.8
+rirep irep 0 1g
+rvrep vrep 0 1g
 
-* ARM UNDER TEST
-* 100 uA DC through the on arm, B at ground
-iarm 0 a dc 100u
-xarm a 0 g vbat 0 arm_series
+* ARM UNDER TEST, in the drawn core
+* 100 uA DC from ANT through the TX series arm, TX at ground. The arm's devices are
+* read each between its own drain and source, so the drawn straps between them,
+* budgeted apart, stay out of the figure.
+iarm 0 ant dc 100u
+vtx tx 0 0
+rrx rx 0 50
+xcore ant tx rx txs rxs txsh rxsh vg irep vrep vbat vss siatra_core
+.include ../build/layout/core_junctions.spice
 
 .control
 set land = -1
@@ -16,7 +29,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vgate = 1.2 + 0.04 * $code
   alter vg dc = $&vgate
   op
-  let ron = v(a) / 100u
+  let vds = 0
+  foreach k 1 2 3 4
+    let vds = vds + v(xcore.xtx_series_xm{$k}_d) - v(xcore.xtx_series_xm{$k}_s)
+  end
+  let ron = vds / 100u
   echo "code $code vg_on $&vgate ron $&ron"
   if $code = 0
     echo "ron_code0_ohm = $&ron"

@@ -85,6 +85,12 @@ save v(ant) v(amp) v(tx) v(rx) v(vbat)
 + @d.xdut.xcore.xesd_vbat_xd2.dsky130_fd_pr__diode_pd2nw_05v5[id]
 + @d.xdut.xcore.xesd_vbat_xd3.dsky130_fd_pr__diode_pd2nw_05v5[id]
 + @d.xdut.xcore.xesd_vbat_xd4.dsky130_fd_pr__diode_pd2nw_05v5[id]
+* Every arm device's drain, gate, source and body, each behind its own straps
+foreach arm tx_series rx_series tx_shunt rx_shunt
+  foreach k 1 2 3 4
+    save v(xdut.xcore.x{$arm}_xm{$k}_d) v(xdut.xcore.x{$arm}_g{$k}) v(xdut.xcore.x{$arm}_xm{$k}_s) v(xdut.xcore.x{$arm}_bd{$k})
+  end
+end
 
 * POWER SWEEP
 * 40 points a period, so that each window holds whole periods.
@@ -136,6 +142,16 @@ let iv_1 = @d.xdut.xcore.xesd_vbat_xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 let iv_2 = @d.xdut.xcore.xesd_vbat_xd2.dsky130_fd_pr__diode_pd2nw_05v5[id]
 let iv_3 = @d.xdut.xcore.xesd_vbat_xd3.dsky130_fd_pr__diode_pd2nw_05v5[id]
 let iv_4 = @d.xdut.xcore.xesd_vbat_xd4.dsky130_fd_pr__diode_pd2nw_05v5[id]
+set terms = ( )
+foreach arm tx_series rx_series tx_shunt rx_shunt
+  foreach k 1 2 3 4
+    let {$arm}{$k}_d = v(xdut.xcore.x{$arm}_xm{$k}_d)
+    let {$arm}{$k}_g = v(xdut.xcore.x{$arm}_g{$k})
+    let {$arm}{$k}_s = v(xdut.xcore.x{$arm}_xm{$k}_s)
+    let {$arm}{$k}_b = v(xdut.xcore.x{$arm}_bd{$k})
+    set terms = ( $terms {$arm}{$k}_d {$arm}{$k}_g {$arm}{$k}_s {$arm}{$k}_b )
+  end
+end
 
 * LEVEL WINDOWS
 * The last four periods of each level, one file a level.
@@ -147,11 +163,11 @@ foreach tend 300n 450n 600n 750n 900n 1050n 1200n 1350n 1500n 1650n 1800n 1950n 
   let i0 = i1 - 160
   setplot new
   let tw = {$src}.time[{$src}.i0, {$src}.i1 - 1]
-  foreach name ant amp tx rx vbat rs_n1 rs_n2 rs_n3 rs_g1 rs_g2 rs_g3 rs_g4 ts_n1 ts_n2 ts_n3 ts_g1 ts_g2 ts_g3 ts_g4 eg_1 eg_2 eg_3 ev_1 ev_2 ev_3 ig_1 ig_2 ig_3 ig_4 igs_1 igs_2 igs_3 igs_4 iv_1 iv_2 iv_3 iv_4 rs_i1 rs_i2 rs_i3 rs_i4 ts_i1 ts_i2 ts_i3 ts_i4
+  foreach name ant amp tx rx vbat rs_n1 rs_n2 rs_n3 rs_g1 rs_g2 rs_g3 rs_g4 ts_n1 ts_n2 ts_n3 ts_g1 ts_g2 ts_g3 ts_g4 eg_1 eg_2 eg_3 ev_1 ev_2 ev_3 ig_1 ig_2 ig_3 ig_4 igs_1 igs_2 igs_3 igs_4 iv_1 iv_2 iv_3 iv_4 rs_i1 rs_i2 rs_i3 rs_i4 ts_i1 ts_i2 ts_i3 ts_i4 $terms
     let {$name} = {$src}.{$name}[{$src}.i0, {$src}.i1 - 1]
   end
   setscale tw
-  wrdata compression_level_{$level}.dat ant amp tx rx vbat rs_n1 rs_n2 rs_n3 rs_g1 rs_g2 rs_g3 rs_g4 ts_n1 ts_n2 ts_n3 ts_g1 ts_g2 ts_g3 ts_g4 eg_1 eg_2 eg_3 ev_1 ev_2 ev_3 ig_1 ig_2 ig_3 ig_4 igs_1 igs_2 igs_3 igs_4 iv_1 iv_2 iv_3 iv_4 rs_i1 rs_i2 rs_i3 rs_i4 ts_i1 ts_i2 ts_i3 ts_i4
+  wrdata compression_level_{$level}.dat ant amp tx rx vbat rs_n1 rs_n2 rs_n3 rs_g1 rs_g2 rs_g3 rs_g4 ts_n1 ts_n2 ts_n3 ts_g1 ts_g2 ts_g3 ts_g4 eg_1 eg_2 eg_3 ev_1 ev_2 ev_3 ig_1 ig_2 ig_3 ig_4 igs_1 igs_2 igs_3 igs_4 iv_1 iv_2 iv_3 iv_4 rs_i1 rs_i2 rs_i3 rs_i4 ts_i1 ts_i2 ts_i3 ts_i4 $terms
   setplot $src
   let next = $level + 1
   set level = "$&next"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Compression bench measurements: P1dB, HD2, off-stack peaks, ESD conduction."""
+"""Compression bench measurements: P1dB, HD2, off-stack peaks, terminal voltages, ESD conduction."""
 import glob
+import itertools
 import math
 import os
 import re
@@ -12,6 +13,7 @@ F0 = 2e9
 R_PORT = 50.0
 HD2_DBM = 5.0
 STRESS_DBM = 10.0
+RATED_DBM = 16.0
 SMALL_SIGNAL_LEVELS = 3
 
 # Off stacks in TX mode, top node to bottom node; "0" is ground
@@ -25,6 +27,11 @@ OFF_CURRENTS = {
     "rx_series": ["rs_i1", "rs_i2", "rs_i3", "rs_i4"],
     "tx_shunt": ["ts_i1", "ts_i2", "ts_i3", "ts_i4"],
 }
+
+# Every arm device's terminals, columns ARM + K + _d, _g, _s, _b
+ARMS = ("tx_series", "rx_series", "tx_shunt", "rx_shunt")
+TERMINALS = ("d", "g", "s", "b")
+TERMINAL_COLUMNS = [f"{arm}{k}_{t}" for arm in ARMS for k in range(1, 5) for t in TERMINALS]
 
 # ESD diodes: anode, cathode, currents (anode to cathode); the ground string's diodes
 # carry their sidewall as a diode of its own beside them
@@ -173,6 +180,25 @@ def swing_shares(columns):
     return shares
 
 
+def terminal_peaks(columns):
+    """Peak |V| between each pair of every arm device's drain, gate, source and body."""
+    peaks = {}
+    for arm in ARMS:
+        for k in range(1, 5):
+            for a, b in itertools.combinations(TERMINALS, 2):
+                swing = columns[f"{arm}{k}_{a}"] - columns[f"{arm}{k}_{b}"]
+                peaks[f"{arm}_m{k}_v{a}{b}"] = float(np.max(np.abs(swing)))
+    return peaks
+
+
+def at_input(pin, values, target):
+    """Value at input level target, linear in dBm between the two levels around it."""
+    pin = np.asarray(pin, float)
+    if not pin[0] <= target <= pin[-1]:
+        raise DataError(f"{target:.2f} dBm lies outside the sweep")
+    return float(np.interp(target, pin, np.asarray(values, float)))
+
+
 def conduction_peaks(columns):
     """Peak channel current of the off stacks and peak forward current of each ESD string."""
     stacks = {stack: max(float(np.max(np.abs(columns[name]))) for name in names)
@@ -217,7 +243,8 @@ def pick_level(pin, target, tolerance=0.1):
     return k
 
 
-def measure(folder):
+def measure(folder, terminals=True):
+    """Every figure of the run; terminals=False leaves out the arm terminals (older runs)."""
     levels = [read_level(path) for path in level_files(folder)]
     pin, pout, hd2 = [], [], []
     for columns in levels:
@@ -240,7 +267,8 @@ def measure(folder):
 
     stress = levels[pick_level(pin, STRESS_DBM)]
     needed = [n for stack in OFF_STACKS.values() for group in stack for n in group] + \
-        [n for a, c, amps in ESD_DIODES.values() for n in (a, c, *amps)] + [n for names in OFF_CURRENTS.values() for n in names]
+        [n for a, c, amps in ESD_DIODES.values() for n in (a, c, *amps)] + [n for names in OFF_CURRENTS.values() for n in names] + \
+        (TERMINAL_COLUMNS if terminals else [])
     for columns in levels:
         for name in needed:
             if name not in columns:
@@ -261,12 +289,20 @@ def measure(folder):
     figures["off_share_max_pct"] = 100 * worst(shares)[1]
     figures["off_share_min_pct"] = 100 * min(shares.values())
 
+    # Terminal voltages at the rated input and at P1dB
+    worst_rated = (None, None)
+    if terminals:
+        peaks = [terminal_peaks(columns) for columns in levels]
+        worst_rated = worst(peaks[pick_level(pin, RATED_DBM)])
+        figures["term_max_rated_v"] = worst_rated[1]
+        figures["term_max_p1db_v"] = at_input(pin, [worst(level)[1] for level in peaks], point)
+
     # What compresses first: the larger conduction at the first compressed level
     stacks, strings = conduction_peaks(levels[first_compressed(pin, pout)])
     for name, amps in {**stacks, **strings}.items():
         figures[f"peak_{name}_ma_at_p1db"] = 1e3 * amps
     limiter = worst({**{f"off stack {k}": v for k, v in stacks.items()}, **{f"esd string {k}": v for k, v in strings.items()}})
-    return figures, pin, pout, limiter[0]
+    return figures, pin, pout, limiter[0], worst_rated[0]
 
 
 def main():
@@ -275,13 +311,14 @@ def main():
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures, pin, pout, limiter = measure(folder)
+        figures, pin, pout, limiter, stressed = measure(folder)
     except (DataError, KeyError) as error:
         print(f"compression_post: {error}", file=sys.stderr)
         return 1
     for k, (p_in, p_out) in enumerate(zip(pin, pout)):
         print(f"level {k}: input {p_in:.2f} dBm, output {p_out:.3f} dBm")
     print(f"1 dB compression is set by the {limiter}, which conducts most at the first compressed level")
+    print(f"largest terminal voltage at {RATED_DBM:+.0f} dBm: {stressed}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -45,7 +45,7 @@ ccomp COMP 0 10f
 .control
 set num_threads=1
 save v(IREP) v(VBAT) v(xtop.vrep) v(xtop.xcore.xreplica_n1) v(xtop.xcore.xreplica_n2)
-+ v(xtop.xcore.xreplica_n3) v(xtop.xcmp.tail) v(xtop.xcmp.inn_gate)
++ v(xtop.xcore.xreplica_n3) v(VTRIM)
 tran 20n 12u
 
 * PEAKS
@@ -69,30 +69,22 @@ if vds_clamp_max_v gt vds_rep_max_v
   let vds_rep_max_v = vds_clamp_max_v
 end
 
-* Comparator input gates against ground, their n-well (VBAT) and source (tail)
-let vg_gnd = vecmax(abs(v(xtop.vrep)))
-let vg_well = vecmax(abs(v(xtop.vrep) - v(VBAT)))
-let vg_src = vecmax(abs(v(xtop.vrep) - v(xtop.xcmp.tail)))
-let vgate_cmp_max_v = vg_gnd
-if vg_well gt vgate_cmp_max_v
-  let vgate_cmp_max_v = vg_well
-end
-if vg_src gt vgate_cmp_max_v
-  let vgate_cmp_max_v = vg_src
-end
-
-* The VTRIM side's gate, behind its own clamp and series resistor
-let vgn_gnd = vecmax(abs(v(xtop.xcmp.inn_gate)))
-let vgn_well = vecmax(abs(v(xtop.xcmp.inn_gate) - v(VBAT)))
-let vgn_src = vecmax(abs(v(xtop.xcmp.inn_gate) - v(xtop.xcmp.tail)))
-if vgn_gnd gt vgate_cmp_max_v
-  let vgate_cmp_max_v = vgn_gnd
-end
-if vgn_well gt vgate_cmp_max_v
-  let vgate_cmp_max_v = vgn_well
-end
-if vgn_src gt vgate_cmp_max_v
-  let vgate_cmp_max_v = vgn_src
+* Comparator input gates against ground and their n-well (VBAT), read at the
+* comparator's inputs: V_REP drives one side's gates directly, and VTRIM reaches
+* the other side's through a series resistor into no DC load, so neither gate can
+* pass its input's peak. The pair's common source lies between VSS and VBAT, so
+* these two also bound the gate-to-source voltage.
+set inputs = ( xtop.vrep vtrim )
+let vgate_cmp_max_v = 0
+foreach node $inputs
+  let vg_gnd = vecmax(abs(v($node)))
+  let vg_well = vecmax(abs(v($node) - v(VBAT)))
+  if vg_gnd gt vgate_cmp_max_v
+    let vgate_cmp_max_v = vg_gnd
+  end
+  if vg_well gt vgate_cmp_max_v
+    let vgate_cmp_max_v = vg_well
+  end
 end
 
 print vrep_peak_v vds_rep_max_v vgate_cmp_max_v

@@ -1,4 +1,4 @@
-siatra gate bias: VG_ON against code through dac4 and gbias_buf, and the input pair's tail headroom
+siatra gate bias: VG_ON against code through dac4 and gbias_buf
 .param vdd=3.3 vdig=1.8
 .include ../spice/siatra_top.spice
 .include ../spice/lmatch.spice
@@ -62,9 +62,7 @@ foreach d3 0 $vdig_s
         end
         set vprev = "$&vg"
         if $code = 15
-          let tail_vds = v(vbat) - v(xdut.xbuf.tail)
           let iref = i(vref)*(-1e6)
-          echo "tail_vds_v = $&tail_vds"
           echo "iref_ua = $&iref"
         end
         let next = $code + 1

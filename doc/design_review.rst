@@ -1,8 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before design by reading and hand calculation, and the first
-circuit once more at the schematic level (DR-12 to DR-17). Each case
+The plan was reviewed twice before design by reading and hand calculation, the first
+circuit once more at the schematic level (DR-12 to DR-17), and the landed macro with the
+plan's phases 4 and 5 once more (DR-18 to DR-26; DR-19, DR-22 and DR-24 to DR-26 belong to
+parts not built yet and stand in signoff/pending). Each case
 below failed the plan as first written; the fix was made in the plan or the design,
 and no limit was eased. The results of the tests named here are in docs/review.md.
 
@@ -90,3 +92,19 @@ and no limit was eased. The results of the tests named here are in docs/review.m
      - medium
      - sweep to +27 dBm; a sweep that never compresses fails; the limiter is printed
      - compression; row input_p1db
+   * - DR-18: at the measured P1dB the on series device's gate-body voltage reaches its 1.98 V rating, and no input power is rated
+     - high
+     - an absolute maximum RF input of +16 dBm in the datasheet, P1dB labelled as measured above it; compression prints the worst terminal voltage at both
+     - compression: term_max_rated_v, term_max_p1db_v; row terminal_voltage_rated_input
+   * - DR-20: benches probed nets inside the buffer, comparator and gate driver, which extraction renames once they are drawn
+     - high
+     - an FB port on gbias_buf, tied to VG_ON at the top; every probe on a port or on a net that the core's own extraction keeps
+     - tests/test_bench_probes.py; buffer_loop at every corner on the drawn buffer
+   * - DR-21: the planted circuit slips patched the schematics only, which the drawn cells no longer simulate
+     - medium
+     - each slip patched in the drawing and the schematic alike, built with make netlist cells
+     - the faults check on signoff/siatra.toml (vg_on_step_error, replica_ron)
+   * - DR-23: with VDIG absent, the drivers put VG_ON on every gate line and every arm is on
+     - high
+     - a VDIG sense on VBAT in gbias_buf that pulls VG_ON to VSS and turns on a pull-down on each line in gate_drv
+     - bench vdig_off; row lines_low_without_vdig

@@ -8,7 +8,7 @@
 
 * GATE BIAS
 xdac VREF CODE0 CODE1 CODE2 CODE3 VTAP VDIG VSS dac4
-xbuf VTAP VG IBIAS VBAT VSS gbias_buf
+xbuf VTAP VG VG IBIAS VDIG OFF VBAT VSS gbias_buf
 
 * C_DEC, 4 x 70 um x 70 um MIM, about 39 pF: holds VG_ON while the gate lines
 * take their charge at a mode change
@@ -18,7 +18,7 @@ xcdec3 VG VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcdec4 VG VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * GATE DRIVERS
-xdrv TXEN VG TXS RXS TXSH RXSH VDIG VSS gate_drv
+xdrv TXEN VG TXS RXS TXSH RXSH OFF VDIG VSS gate_drv
 
 * TRIM COMPARATOR
 xcmp VREP VTRIM TRIM_EN IBIAS COMP VBAT VDIG VSS comparator

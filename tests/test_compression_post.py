@@ -40,7 +40,16 @@ def write_level(folder, index, columns):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0), conduction=(1e-5, 1e-4), compress=True, sidewall=0.0):
+def add_terminals(columns, ant, stressed):
+    """Every arm terminal at 0 V but the stressed ones, each a sine of known peak."""
+    for name in post.TERMINAL_COLUMNS:
+        columns[name] = np.zeros_like(ant)
+    for arm, k, terminal, peak in stressed:
+        columns[f"{arm}{k}_{terminal}"] = peak * ant / np.max(np.abs(ant))
+
+
+def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0), conduction=(1e-5, 1e-4), compress=True, sidewall=0.0,
+                  stressed=(("tx_series", 1, "g", 1.5),), terminal_growth=0.0):
     t = window()
     w = 2 * math.pi * F0
     for index, pin in enumerate(LEVELS):
@@ -78,6 +87,7 @@ def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0), conduct
         columns["ig_2"] = conduction[1] / 1e-4 * columns["ig_2"]
         columns["ig_4"] = columns["ig_4"] + 2e-6 * esd_scale[0]
         columns["iv_1"] = columns["iv_1"] - 2e-6 * esd_scale[1]
+        add_terminals(columns, ant, [(arm, k, t, peak + terminal_growth * pin) for arm, k, t, peak in stressed])
         write_level(folder, index, columns)
 
 
@@ -85,7 +95,7 @@ def synthetic_run(folder, stress_scale=(1.0, 1.0), esd_scale=(1.0, 1.0), conduct
 
 def test_p1db_of_a_known_curve(tmp_path):
     synthetic_run(tmp_path)
-    figures, pin, pout, limiter = post.measure(str(tmp_path))
+    figures, pin, pout, limiter, _ = post.measure(str(tmp_path))
     assert figures["p1db_dbm"] == pytest.approx(P1DB_TRUE, abs=0.25)
     assert figures["gain_ss_db"] == pytest.approx(abs(GAIN_DB), abs=0.1)
     assert pin[0] == pytest.approx(-5.0, abs=0.01)
@@ -117,6 +127,59 @@ def test_p1db_not_reached_fails(tmp_path):
         post.measure(str(tmp_path))
 
 
+# TERMINAL VOLTAGES
+
+def test_terminal_peak_at_the_rated_input(tmp_path):
+    synthetic_run(tmp_path, stressed=(("tx_series", 1, "g", 1.0),), terminal_growth=0.05)
+    figures, _, _, _, device = post.measure(str(tmp_path))
+    assert figures["term_max_rated_v"] == pytest.approx(1.0 + 0.05 * post.RATED_DBM, rel=1e-3)
+    assert device.startswith("tx_series_m1_v")
+
+
+def test_terminal_peak_at_p1db_interpolates(tmp_path):
+    synthetic_run(tmp_path, stressed=(("rx_shunt", 4, "b", 1.0),), terminal_growth=0.05)
+    figures, *_ = post.measure(str(tmp_path))
+    assert figures["term_max_p1db_v"] == pytest.approx(1.0 + 0.05 * figures["p1db_dbm"], rel=1e-3)
+    assert figures["term_max_p1db_v"] == pytest.approx(1.0 + 0.05 * P1DB_TRUE, abs=0.02)
+
+
+@pytest.mark.parametrize("peaks, device", [((1.5, 1.7), "rx_shunt_m3"), ((1.7, 1.5), "tx_series_m1")])
+def test_terminal_worst_both_orders(tmp_path, peaks, device):
+    synthetic_run(tmp_path, stressed=(("tx_series", 1, "g", peaks[0]), ("rx_shunt", 3, "d", peaks[1])))
+    figures, _, _, _, found = post.measure(str(tmp_path))
+    assert figures["term_max_rated_v"] == pytest.approx(1.7, rel=1e-3)
+    assert found.startswith(device + "_v")
+
+
+def test_terminal_pairs_of_one_device():
+    t = window()
+    wave = np.sin(2 * math.pi * F0 * t)
+    columns = {name: np.zeros_like(t) for name in post.TERMINAL_COLUMNS}
+    columns["tx_shunt2_d"] = 1.2 * wave
+    columns["tx_shunt2_s"] = -0.6 * wave
+    peaks = post.terminal_peaks(columns)
+    assert peaks["tx_shunt_m2_vds"] == pytest.approx(1.8, rel=1e-3)
+    assert peaks["tx_shunt_m2_vdg"] == pytest.approx(1.2, rel=1e-3)
+    assert peaks["tx_shunt_m2_vgb"] == 0.0
+    assert len(peaks) == 4 * 4 * 6
+
+
+def test_at_input_outside_the_sweep_fails():
+    with pytest.raises(post.DataError):
+        post.at_input([0, 10, 20], [1, 2, 3], 25)
+
+
+def test_missing_terminal_column_fails(tmp_path):
+    synthetic_run(tmp_path)
+    path = tmp_path / "compression_level_4.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("rx_series3_b")
+    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    with pytest.raises(post.DataError):
+        post.measure(str(tmp_path))
+
+
 # SWING SHARES AND WHAT COMPRESSES FIRST
 
 def test_even_stack_shares(tmp_path):
@@ -138,7 +201,7 @@ def test_share_worst_both_orders(tmp_path, scale, largest, smallest):
 @pytest.mark.parametrize("conduction, limiter", [((5e-3, 1e-4), "off stack rx_series"), ((1e-5, 5e-3), "esd string gnd")])
 def test_limiter_both_orders(tmp_path, conduction, limiter):
     synthetic_run(tmp_path, conduction=conduction)
-    figures, _, _, found = post.measure(str(tmp_path))
+    figures, _, _, found, _ = post.measure(str(tmp_path))
     assert found == limiter
     assert figures["peak_rx_series_ma_at_p1db"] == pytest.approx(1e3 * conduction[0], rel=0.01)
 

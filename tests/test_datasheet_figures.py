@@ -23,12 +23,12 @@ def test_min_typ_max_over_corners():
     # min, typical at tt, max: the unequal corners in file order 1.0, 1.25, 0.9
     assert loss[1:4] == ["0.9", "1", "1.25"]
     assert loss[5] == "at most 1.5 dB"
-    assert loss[7] == "extracted core"
+    assert loss[7] == "extracted core and cells"
     margin = row_of(lines, "Phase margin")
     # three tt values 90, 70, 95: typical is their median, the extremes span the corners
     assert margin[1:4] == ["70", "90", "95"]
     assert margin[5] == "at least 60 deg"
-    assert margin[7] == "schematic"
+    assert margin[7] == "extracted core and cells"
 
 
 def test_extremes_do_not_follow_file_order(tmp_path):

@@ -49,7 +49,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l20 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 180 600 0 0 {name=l21 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 220 630 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 600 0 1 {name=l23 sig_type=std_logic lab=VBAT}
-T {tail 4 units, 4 uA} 240 540 0 0 0.2 0.2 {}
+T {tail 8 units, 8 uA: 4 uA a side decides at 5 mV of overdrive in about 0.6 us at ss, 105 C} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=MT2 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l24 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 500 600 0 0 {name=l25 sig_type=std_logic lab=PB}
@@ -195,3 +195,23 @@ C {lab_pin.sym} 1820 1770 0 1 {name=l128 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1780 1800 0 0 {name=l129 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1820 1830 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1800 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 600 0 0 {name=MT5 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=l132 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2980 600 0 0 {name=l133 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 3020 630 0 1 {name=l134 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3020 600 0 1 {name=l135 sig_type=std_logic lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 600 0 0 {name=MT6 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=l136 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 3280 600 0 0 {name=l137 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 3320 630 0 1 {name=l138 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3320 600 0 1 {name=l139 sig_type=std_logic lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 600 0 0 {name=MT7 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l140 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 3580 600 0 0 {name=l141 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 3620 630 0 1 {name=l142 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3620 600 0 1 {name=l143 sig_type=std_logic lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 600 0 0 {name=MT8 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3920 570 0 1 {name=l144 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 3880 600 0 0 {name=l145 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 3920 630 0 1 {name=l146 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3920 600 0 1 {name=l147 sig_type=std_logic lab=VBAT}

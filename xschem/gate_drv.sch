@@ -10,6 +10,7 @@ C {opin.sym} -400 -520 0 0 {name=p3 lab=TXS}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=RXS}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=TXSH}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=RXSH}
+C {ipin.sym} -400 -380 0 0 {name=p9 lab=OFF}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=VDIG}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mi0n L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -192,3 +193,26 @@ C {lab_pin.sym} 1180 930 0 1 {name=l135 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1140 960 0 0 {name=l136 sig_type=std_logic lab=rx_onb}
 C {lab_pin.sym} 1180 990 0 1 {name=l137 sig_type=std_logic lab=TXSH}
 C {lab_pin.sym} 1180 960 0 1 {name=l138 sig_type=std_logic lab=VG}
+T {VDIG ABSENT HOLD} 100 1130 0 0 0.4 0.4 {}
+T {OFF comes from the gate-bias buffer on VBAT: high while VDIG is absent, when the predrivers cannot hold the lines} 100 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1260 0 0 {name=Mofftxs L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 1 {name=l139 sig_type=std_logic lab=TXS}
+C {lab_pin.sym} 180 1260 0 0 {name=l140 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 220 1290 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1260 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {thick gate for the VBAT-level OFF; holds leakage only, VG_ON is pulled down with it} 240 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1260 0 0 {name=Moffrxs L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 1230 0 1 {name=l143 sig_type=std_logic lab=RXS}
+C {lab_pin.sym} 500 1260 0 0 {name=l144 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 540 1290 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1260 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1260 0 0 {name=Mofftxsh L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 1230 0 1 {name=l147 sig_type=std_logic lab=TXSH}
+C {lab_pin.sym} 820 1260 0 0 {name=l148 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 860 1290 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 1260 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 1260 0 0 {name=Moffrxsh L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14/W'" nrs="'0.14/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1180 1230 0 1 {name=l151 sig_type=std_logic lab=RXSH}
+C {lab_pin.sym} 1140 1260 0 0 {name=l152 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 1180 1290 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1260 0 1 {name=l154 sig_type=std_logic lab=VSS}

@@ -19,7 +19,7 @@ post = plotlib.bench_module("compression_post")
 def compression_curve(folder):
     """Input and output power at each level (dBm), small-signal gain (dB, negative for a loss),
     the input 1 dB point (dBm) and the output power there."""
-    figures, pin, pout, limiter = post.measure(str(folder))
+    figures, pin, pout, limiter, _ = post.measure(str(folder), terminals=False)
     _, gain_ss, _, reached = post.p1db(pin, pout)
     if not reached:
         raise plotlib.PlotError(f"{folder}: no 1 dB compression")

@@ -10,10 +10,11 @@ to 105 C on a 2.5 to 3.6 V battery rail.
 
 - Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB (extracted core)
 - Input 1 dB compression +22.9 dBm or more, TX mode (measured point, extracted core)
-- Mode change in 0.24 us; 63 uA from the battery (extracted core, schematic bias blocks)
+- Mode change in 0.25 us; 66 uA from the battery (extracted core and cells)
 - 4-bit on-gate voltage, 1.2 to 1.8 V in 40 mV steps, found by an on-chip binary search
 - ANT rated at 1 kV HBM, with a chip-level VBAT-VSS clamp
-- Core 137,000 um2 (both arms of each side, the antenna ESD strings, the replica)
+- Core 137,000 um2 (both arms of each side, the antenna ESD strings, the replica); the four
+  bias and control cells 41,700 um2 together, drawn apart
 
 ## Sources of the figures
 
@@ -22,11 +23,13 @@ run` of each configuration at commit 170bf09 (the run named in the table below);
 commits 6c3a2f9 and 54e1995, on clean clones, gave the same values. The model's curves and
 yields come from `make records` at commit fb4c0ef (docs/records.md), and each plot names its
 runs in its footnote. Every figure names its source:
-- **extracted core**: the drawn core (layout/siatra_core.tcl) through Magic's extraction with
-  the drawing's strap and via resistance and the kit's deep n-well junction cards, simulated
-  in ngspice with the gate-bias generator, drivers and comparator as schematics (xschem
-  netlists with estimated wire loads) and the trim logic in co-simulation;
-- **schematic**: the blocks' xschem netlists alone;
+- **extracted core and cells**: the drawn core (layout/siatra_core.tcl) through Magic's
+  extraction with the drawing's strap and via resistance and the kit's deep n-well junction
+  cards, and the four drawn bias and control cells (dac4, gbias_buf, comparator, gate_drv,
+  each by its own script) through Magic's extraction, simulated in ngspice with estimated
+  loads for the wiring between the cells and the trim logic in co-simulation;
+- **extracted core** and **extracted cell**: the drawn core, or one drawn cell, alone;
+- **schematic strings**: the ESD strings' xschem netlists, with the kit's ESD diode cards;
 - **model**: model/siatra_model.py, whose parameters are taken from block runs of the
   extracted core at the same corner (bench model), and which is held within 0.2 dB of the
   extracted core's insertion loss at 2 GHz at every corner (row model_agreement);
@@ -63,7 +66,7 @@ process and supply.
 | VDIG | supply | 1.62 to 1.98 V | trim logic, code and enable levels, non-overlap stage |
 | VSS | ground | 0 V | substrate |
 | TXEN | in | VDIG | 1 = TX mode (ANT to TX), 0 = RX mode (ANT to RX) |
-| VREF | in | 1.2 V | from the chip's bandgap; the DAC string draws 1.25 to 1.56 uA (bench vg_code, schematic) |
+| VREF | in | 1.2 V | from the chip's bandgap; the DAC string draws 1.25 to 1.56 uA (bench vg_code, extracted cells) |
 | IBIAS | in | 1 uA | sunk by the macro from the chip's bias block |
 | IREP | test in | at most 1 V | tester's replica current (1.424 mA) during the trim; open in operation |
 | VTRIM | test in | 250 mV | tester's comparator reference during the trim; open in operation |
@@ -85,6 +88,31 @@ process and supply.
 | L_match | | 4.7 | | nH | off-core shunt inductor at ANT, Q = 20 at 2 GHz, part of every loss figure |
 | clk | | 1 | | MHz | the logic is timed at 10 MHz with a 5% derate |
 | ANT, HBM | | | 1 | kV | with the chip-level VBAT-VSS clamp (integration notes) |
+
+## Absolute maximum ratings
+
+Stresses beyond these may damage the macro; operation is specified only under the operating
+conditions above. Each limit comes from the rating of the device that the pin reaches first,
+read from the kit's device ratings; only the rows that name a bench were simulated.
+
+| pin or quantity | min | max | unit | set by |
+|---|---|---|---|---|
+| VBAT to VSS | -0.3 | 5.5 | V | the g5v0d10v5 devices of the buffer, comparator and VDIG sense |
+| VDIG to VSS | -0.3 | 1.98 | V | the nfet_01v8 and pfet_01v8 logic of dac4 and gate_drv |
+| TXEN, clk, rst_n, trim_start, code_in[3:0], code_load | -0.3 | VDIG + 0.3, at most 1.98 | V | 1.8 V gates |
+| VREF | -0.3 | 1.32 | V | VG_ON reaches the arms' 1.98 V gate rating at code 15 with VREF at 1.32 V |
+| IBIAS to VSS | -0.3 | VBAT | V | the buffer's bias diode (nfet_g5v0d10v5); the current is held to 0.7 to 1.3 uA in operation |
+| IREP, forced current | 0 | 1.6 | mA | the replica; its clamp holds any compliance up to 8 V, also before VBAT (bench irep_first) |
+| VTRIM | -0.3 | 1.0 | V | the diode-connected nfet_01v8 input clamp, which conducts from about 0.5 V |
+| ANT, TX, RX, DC | -0.3 | 0.3 | V | the ESD strings and the arms' junctions; L_match and the arms hold them at 0 V |
+| RF input at TX, ANT or RX, 50 ohm (VSWR 1:1) | | +16 | dBm | no terminal pair of any arm device above 1.98 V at any corner (row terminal_voltage_rated_input: 1.78 V at worst) |
+| ANT, HBM | | 1 | kV | with the chip-level VBAT-VSS clamp |
+| temperature, junction | -40 | 105 | C | the corners simulated |
+
+The RF rating was simulated into 50 ohm only; a load mismatch (VSWR 3:1) can raise the peak
+voltage at ANT by up to half again and was not simulated. The measured P1dB (+22.9 dBm at
+worst) lies above this rating: at P1dB the on series device's gate-to-body voltage reaches
+1.73 to 2.02 V (bench compression, term_max_p1db_v).
 
 ## Electrical characteristics
 
@@ -165,7 +193,11 @@ each part runs at its trimmed code.
 ![Output against input power, 2 GHz, TX mode, extracted core](compression.png)
 
 The input 1 dB compression point is the measured point of a transient sweep from -5 to +27
-dBm at 2 GHz on the extracted core (bench compression), not an extrapolation. At every corner
+dBm at 2 GHz on the extracted core and cells (bench compression), not an extrapolation. It
+lies above the absolute maximum RF input of +16 dBm, and is given as the switch's linearity,
+not as a level at which it may be run: at P1dB the on TX series device's gate-to-body voltage
+reaches 2.01 to 2.02 V at ss (1.73 V at ff_hot) against its 1.98 V rating, where at +16 dBm
+the largest voltage between any two terminals of any arm device is 1.51 to 1.78 V. At every corner
 the ground ESD string at ANT sets it: at the P1dB level it carries 44 to 75 mA peak, against
 0.4 to 5.5 mA in the off stacks (peak_*_ma_at_p1db of the CI run of 54e1995). The second harmonic at +5 dBm is the
 specification's stretch row.
@@ -184,11 +216,17 @@ gates stand above the on level together (t_overlap_ns = 0, CI run).
 ![VG_ON against code](vg_code.png)
 
 VG_ON is 1.2 V + 40 mV a code, from a 60-unit res_high_po string (taps 30 to 45) on VREF and
-a gain-of-two Miller buffer in g5v0d10v5 devices on VBAT (schematic). It sits 1.5 to 2.7 mV
+a gain-of-two Miller buffer in g5v0d10v5 devices on VBAT (both drawn). It sits 1.5 to 2.8 mV
 below the ideal line at tt, ss_cold and ff_hot (bench vg_code, the runs named in the plot),
 and no step differs from 40 mV by more than 0.07 mV at any corner (row vg_on_step_error). The
-buffer slews at about 0.5 V/us and approaches each code from below, without overshoot, at
-power-up and at a code step (bench vg_settle, row vg_on_power_up_peak).
+buffer slews at about 0.5 V/us and approaches each code from below at power-up and at a code
+step; the drawn buffer passes its settled value by at most 4 mV, at code 15 at ss_cold, and
+by nothing at the other corners (bench vg_settle, row vg_on_power_up_peak).
+
+While VDIG is absent or below about 1 V, a sense on VBAT pulls VG_ON to VSS and a pull-down
+on each gate line holds every line low, so the switch is all-off, not all-on, before the
+digital supply is up (bench vdig_off, row lines_low_without_vdig: 0.084 V at most on any
+line; 69 to 72 uA from VBAT in that state).
 
 ## Trim
 
@@ -218,10 +256,10 @@ The transistors' own 30-sample run lands within +0.03 to +5.2% (row replica_ron_
 - **Power-up order and loading the code.** Apply VBAT and VDIG, then VREF and IBIAS. Hold
   rst_n low until VDIG is up; release it, and after two clocks of the reset synchroniser load
   the fused code with code_in and a one-clock code_load pulse. The code may be loaded at any
-  time after the reset's release: VG_ON settles to its code within about 2.5 us of a code step
-  (vg_settle_us of benches vg_code and vg_settle, schematic, CI run) and within about 6 us of
-  the supplies at power-up (bench vg_settle), and never
-  passes its settled value on the way. Switch only once VG_ON has settled.
+  time after the reset's release: VG_ON settles to its code within about 3.5 us of a code step
+  (vg_settle_us of benches vg_code and vg_settle, extracted cells) and within about 6.5 us of
+  the supplies at power-up (bench vg_settle), passing its settled value by at most 4 mV on the
+  way. Switch only once VG_ON has settled. Until VDIG is up every gate line is held low.
 - **ESD.** ANT is rated at 1 kV HBM. Its rail string ends on VBAT, so the chip needs a
   VBAT-VSS clamp that holds about 1 V plus 1 ohm at 0.67 A (docs/esd.md); 2 kV does not fit
   four diodes to VBAT behind such a clamp.
@@ -232,7 +270,17 @@ The transistors' own 30-sample run lands within +0.03 to +5.2% (row replica_ron_
 
 ![The drawn core](siatra_core.png)
 
+![The drawn bias and control cells: dac4, gbias_buf, comparator and gate_drv](bias_cells.png)
+
 The core is 137,000 um2. Each side's series arm is a column of four 480 um devices, each in
 its own deep n-well, with each feed-forward capacitor in the gap of the node it serves; the
 TX side mirrors the RX side about the replica. The path from the ANT pin to each port pin
 holds 0.70 ohm of straps and vias, which every figure carries.
+
+The bias and control cells are drawn apart, each by its own script: dac4 (4,220 um2), with
+its 60 units in one row of equal strips between two dummies and each tap brought out alike;
+gbias_buf (26,800 um2), with its input pair A B B A between dummies, its gain-2 resistor pair
+interleaved as eight units each and its Miller capacitor as four 30 um units; comparator
+(7,540 um2), with its input pair common-centroid between dummies; and gate_drv (3,180 um2),
+with four identical driver lines and its two delay elements mirrored. The wiring between
+them and the core is still an estimate in spice/siatra_top.spice until the macro is drawn.

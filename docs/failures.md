@@ -277,3 +277,48 @@ deck model_spread printed no cmp_offset_mv in any sample: it bisected VTRIM over
 mV, and the slip puts the trip point about 95 mV away. The row comparator_offset then failed
 as not measured rather than as missed. The deck now bisects over V_REP +- 250 mV (kept at or
 above 0 V) in 16 steps, to 8 uV, and reads 94.5 mV mean on the slip.
+
+## A floating dummy in the drawn buffer sent the trim search to code 15
+With gbias_buf drawn, bench vg_settle at ss_cold printed code 15 and trim_fail = 1, and
+VG_ON sat at 1.198 V after every code step, while vg_code and rf at the same corner were
+right. The feedback pair's two dummy resistors were shorted end to end but tied to nothing,
+so the extraction held a floating net. The deck's operating points then failed, and
+ngspice's transient fallback solved them at t = 0 of the supplies' PWL, with every supply at
+0 V; the search read COMP from a dead circuit. The dummies now sit on VSS, the fallback
+note is gone from the buffer's own run, and the search lands code 11 again.
+
+## The buffer's first drawing failed the via enclosure rules
+Magic's via1 and via2 areas at their minimum size leave 0.055 um and 0.05 um of metal past
+the cut; KLayout's deck wants 0.085 um on two adjacent edges, and Magic wants 0.03 um more
+in one direction. 1,200 to 1,700 markers each. Every via of the buffer now carries metal
+pads 0.085 um past the cut on all sides, the metal2 runs are 0.14 um wide between them,
+and the gate's run leaves past the last strip rather than between two strips, where a
+drain and a gate of one net (a diode) left a 0.13 um notch.
+
+## The Miller capacitor is larger than the kit's generator draws
+Cc was one 60 x 60 um cap_mim_m3_1; Magic's generator stops at 30 um a side. The
+schematic now holds four 30 x 30 um units in parallel (7.2 pF plus 45 fF more perimeter),
+and the drawing the same four.
+
+## The buffer loop's case test compared strings
+`if $load = loaded` in ngspice's control language compares vectors, not words, so both
+cases of buffer_loop took the first branch and printed the loaded loop twice. The cases are
+numbered (idle 0 and 1). A failed measure keeps its old value, so each case now unsets its
+vectors (`unlet`) before the next one measures.
+
+## The DAC string's heads failed Magic's contact spacing
+The string's first drawing used arms::head_contact on each res_high_po head, which adds mcon
+over a head that the kit's generator already contacts with mcon and metal1. Magic reported
+mcon spacing errors on every head. layout/dac4.tcl now puts a via1 alone on the generator's
+metal1 near each head's outer end. Two more DRC rounds went to metal2 runs narrower than
+their via pads between the tree's p and n rows (notches; the runs are now as tall as the
+pads) and to the metal2 enclosure of the via1 on the VDIG vertical (a smaller via).
+
+## The DAC's settling row read a load that the buffer never presents
+The first dac4_settle bench loaded VTAP with the buffer's two input devices fully on
+(source, drain and body at VBAT), and read 1343 ns at ss_cold against the 1000 ns row. The
+buffer runs its pair with both sources at the tail, so the bench now holds the two devices
+at that operating point (an op of a balanced replica at 2 uA a side): 949 ns extracted, 873
+ns on the schematic. The margin is thin because at code 15 the tap sits at 0.9 V, where
+the tree's four transmission gates in series barely conduct at ss, -40 C and VDIG 1.62 V
+(about 2 Mohm against 180 kohm from the string).
