@@ -300,11 +300,10 @@ Cc was one 60 x 60 um cap_mim_m3_1; Magic's generator stops at 30 um a side. The
 schematic now holds four 30 x 30 um units in parallel (7.2 pF plus 45 fF more perimeter),
 and the drawing the same four.
 
-## The buffer loop's case test compared strings
-`if $load = loaded` in ngspice's control language compares vectors, not words, so both
-cases of buffer_loop took the first branch and printed the loaded loop twice. The cases are
-numbered (idle 0 and 1). A failed measure keeps its old value, so each case now unsets its
-vectors (`unlet`) before the next one measures.
+## The buffer loop cleared its measures with the wrong command
+A failed measure keeps its old value, so each buffer_loop case clears its measures before
+the next one. The first rewrite did it with `destroy`, which removes plots, not vectors, and
+every case after the first failed with "no such plot". The cases use `unlet`.
 
 ## The DAC string's heads failed Magic's contact spacing
 The string's first drawing used arms::head_contact on each res_high_po head, which adds mcon
@@ -322,3 +321,32 @@ at that operating point (an op of a balanced replica at 2 uA a side): 949 ns ext
 ns on the schematic. The margin is thin because at code 15 the tap sits at 0.9 V, where
 the tree's four transmission gates in series barely conduct at ss, -40 C and VDIG 1.62 V
 (about 2 Mohm against 180 kohm from the string).
+
+## The drawn buffer's full-width lines cost phase margin and overshoot
+The buffer's first drawing ran every net's metal3 line across the whole cell, 180 um and
+more, so its extraction held 1530 fF of wiring. On the whole circuit at ss_cold the loop's
+margin fell from 82.2 deg (schematic) to 75.7 deg, and VG_ON passed its settled value by 15
+mV after power-up at code 15, where the schematic had none. Each line now runs only as far
+as its terminals (a port's on to its pin): 1000 fF of wiring, 81.5 deg, 4 mV.
+
+## The comparator missed its decision-delay row at ss_hot
+Drawn, the comparator took 1062 ns to decide at 5 mV of overdrive at ss_hot (OUT rising)
+against the 1000 ns row; its schematic took 931 ns, so no drawing could have met it. The
+first stage's output moves by the pair's 5 mV of overdrive times its gm, 0.2 uA with a 4 uA
+tail, into about 100 fF. The tail is now eight units, 8 uA: 624 ns drawn at worst, and the
+comparator draws about 13 uA while the trim runs (a budget line in signoff/pending).
+
+## The comparator's first routing loaded its high-impedance node
+The first drawing ran the first stage's output (O1) beside the X, inn_gate and PB tracks:
+74 fF on O1 and 1341 ns at tt. O1 now runs short, up the middle of the pair, with X kept
+away. The W 25 um devices' full-length diffusion contacts added about 5 fF a strip, so the
+pair and load take the generator's smallest contact cover (20%). Further DRC rounds went to
+via1 pads (metal1 extended along each stub), the latch-up rules LU.2 and LU.3 (taps within
+15 um of every diffusion: n-taps between the pair's rows, a p-tap strip over the load), a
+thick-oxide ring broken into pieces (hvi.2a, one ring) and the VDIG n-well's tap enclosure.
+
+## Control-language cases compared words
+A gate_drv bench case `if $edge eq rise` and the buffer loop's `if $load = loaded` gave no
+figure or the wrong branch: ngspice's `if` compares vectors, not words. The cases loop over
+numbers. A via1 on a gate riser that started flush with the via failed Magic's metal2
+overlap rule (met2.5); the riser now starts 0.05 um below it.
