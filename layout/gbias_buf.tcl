@@ -8,10 +8,7 @@ source [file join $here arms.tcl]
 # CHANNEL
 # One metal3 line a net above the transistor row; every terminal comes to its line
 # on metal2 from below (transistors) or on metal4 from above (resistors, capacitor).
-namespace eval buf {
-    variable nets {VSS VBAT IBIAS pb tail VIN fbm n0 n1 nz vz vzm vcl vclm VOUT FB OFF VDIG}
-    variable reach {}
-}
+namespace eval buf {variable reach {}; variable nets {VSS VBAT IBIAS pb tail VIN fbm n0 n1 nz vz vzm vcl vclm VOUT FB OFF VDIG}}
 
 # The net's line; a terminal at x makes the line reach x
 proc buf::track {net {x {}}} {
@@ -29,8 +26,7 @@ proc buf::box {layer x y hx hy} {
 # A contact with its metals 0.085 um past the cut all round
 proc buf::via {type x y} {
     lassign [dict get {via1 {metal1 metal2 0.13 0.16} via2 {metal2 metal3 0.15 0.185}} $type] m0 m1 half pad
-    buf::box $m0 $x $y $pad $pad
-    buf::box $m1 $x $y $pad $pad
+    foreach layer [list $m0 $m1] {buf::box $layer $x $y $pad $pad}
     arms::vias $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -50,10 +46,8 @@ proc buf::down {x y net} {
 }
 
 # MOS DEVICE
-# The kit's device with its own guard ring at (x, 0): gates strapped along the top
-# contacts and run past the last strip to their line, strips alternately source and
-# drain from the left, the ring contacted at its top-left corner. Returns the ring's
-# right edge.
+# The kit's device in its own guard ring at (x, 0); returns the ring's right edge. Gates
+# strapped along the top and run past the last strip, strips source and drain in turn.
 proc buf::mos {name model w l nf x d g s b} {
     set p [expr {$l + 0.29}]
     set pfet [string match p* $model]
