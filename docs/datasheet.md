@@ -9,7 +9,8 @@ takes out process and supply, and the insertion loss stays at most 1.5 dB at 2 G
 to 105 C on a 2.5 to 3.6 V battery rail.
 
 - Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB (extracted core)
-- Input 1 dB compression +22.9 dBm or more, TX mode (measured point, extracted core)
+- Input 1 dB compression +22.9 dBm or more, TX mode (measured point, above the +16 dBm
+  absolute maximum RF input)
 - Mode change in 0.25 us; 66 uA from the battery (extracted core and cells)
 - 4-bit on-gate voltage, 1.2 to 1.8 V in 40 mV steps, found by an on-chip binary search
 - ANT rated at 1 kV HBM, with a chip-level VBAT-VSS clamp
@@ -19,10 +20,12 @@ to 105 C on a 2.5 to 3.6 V battery rail.
 ## Sources of the figures
 
 Unless a line names another run, every figure in this datasheet comes from one whole `signoff
-run` of each configuration at commit 170bf09 (the run named in the table below); the CI runs of
-commits 6c3a2f9 and 54e1995, on clean clones, gave the same values. The model's curves and
-yields come from `make records` at commit fb4c0ef (docs/records.md), and each plot names its
-runs in its footnote. Every figure names its source:
+run` of each configuration, made by `.ci/run` on a clean clone of commit 0114e2c (the run
+named in the table below), with the four bias and control cells drawn. The plots of power
+handling, mode change and gate bias come from `make -j 2 plots` at commit a913c77, whose
+drawings are the same as 0114e2c's; each plot names its runs in its footnote. The model's
+curves and yields come from `make records` at commit fb4c0ef (docs/records.md), before the
+bias and control cells were drawn, and were not rerun since. Every figure names its source:
 - **extracted core and cells**: the drawn core (layout/siatra_core.tcl) through Magic's
   extraction with the drawing's strap and via resistance and the kit's deep n-well junction
   cards, and the four drawn bias and control cells (dac4, gbias_buf, comparator, gate_drv,
@@ -112,7 +115,7 @@ read from the kit's device ratings; only the rows that name a bench were simulat
 The RF rating was simulated into 50 ohm only; a load mismatch (VSWR 3:1) can raise the peak
 voltage at ANT by up to half again and was not simulated. The measured P1dB (+22.9 dBm at
 worst) lies above this rating: at P1dB the on series device's gate-to-body voltage reaches
-1.73 to 2.02 V (bench compression, term_max_p1db_v).
+1.72 to 2.02 V (bench compression, term_max_p1db_v).
 
 ## Electrical characteristics
 
@@ -122,44 +125,50 @@ The table is written by docs/datasheet_figures.py from the values of the run tha
 each row's bench can be rerun alone with `make sim BENCH=NAME CORNER=CORNER`.
 
 <!-- figures: begin (written by docs/datasheet_figures.py; do not edit by hand) -->
-Figures of one whole `signoff run` of each configuration at commit 170bf09 (SIGNOFF PASS for both), 2026-12-23.
+Figures of one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 0114e2c (SIGNOFF PASS for all six).
 
 | figure | min | typ (tt) | max | unit | limit | where held | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Insertion loss ANT to TX, 2 GHz, TX mode, after trim (extracted core) | 0.905 | 0.9932 | 1.254 | dB | at most 1.5 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
-| Isolation ANT to RX, 2 GHz, TX mode, after trim (extracted core) | 34.41 | 36.54 | 37.5 | dB | at least 30 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
-| Input 1 dB compression, 2 GHz, TX mode, transient (extracted core) | 22.9 | 24.09 | 24.65 | dBm | at least 10 dBm | ff_hot, ss_cold, ss_hot, tt | extracted core | compression |
-| Second harmonic at +5 dBm, 2 GHz, TX mode (stretch) | -65.63 | -63.82 | -60.74 | dBc | at most -50 dBc (stretch) | ff_hot, ss_cold, ss_hot, tt | extracted core | compression |
-| Mode change, control edge to loss within 0.1 dB of final, both edges | 0.202 | 0.203 | 0.2395 | us | at most 2 us | ff_hot, ss_cold, ss_hot, tt | extracted core | mode_change |
-| Battery current at 3.3 V and 27 C, TX mode and RX mode | 63.46 | 63.46 | 63.47 | uA | at most 120 uA | tt | extracted core | battery |
-| Replica on-resistance after the logic's trim at 25 C, against target | 1.64 | 3.534 | 3.534 | % | -10 to 10 % | ff_hot, ss_cold, tt | extracted core | trim |
-| Replica on-resistance after trim at 25 C, fixed-seed mismatch run | 0.03428 | 3.485 | 5.18 | % | -10 to 10 % | tt; 30 mismatch samples | extracted core | trim |
-| Phase margin of the gate-bias Miller buffer, at its lightest and heaviest load | 82.16 | 95.72 | 98.52 | deg | at least 60 deg | ff_hot, ss_cold, ss_hot, tt | schematic | buffer_loop |
-| Whole circuit: trims itself, switches, and passes 2 GHz on the selected path in each mode | 1.017 | 1.017 | 1.018 | dB | at most 2 dB | tt | extracted core | system |
-| Whole circuit at every corner: selected-path loss in each mode | 0.9376 | 1.017 | 1.274 | dB | at most 2 dB | ff_hot, ss_cold, ss_hot, tt | extracted core | system |
-| Model insertion loss at 2 GHz against the transistors at the same corner | 0.0041 | 0.0042 | 0.0047 | dB | at most 0.2 dB | ff_hot, ss_cold, ss_hot, tt | model against the extracted core | model |
+| Insertion loss ANT to TX, 2 GHz, TX mode, after trim (extracted core) | 0.9049 | 0.9931 | 1.254 | dB | at most 1.5 dB | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | rf |
+| Isolation ANT to RX, 2 GHz, TX mode, after trim (extracted core) | 34.42 | 36.53 | 37.49 | dB | at least 30 dB | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | rf |
+| Input 1 dB compression, 2 GHz, TX mode, transient (extracted core) | 22.9 | 24.09 | 24.65 | dBm | at least 10 dBm | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | compression |
+| Second harmonic at +5 dBm, 2 GHz, TX mode (stretch) | -65.63 | -63.82 | -60.74 | dBc | at most -50 dBc (stretch) | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | compression |
+| Mode change, control edge to loss within 0.1 dB of final, both edges | 0.208 | 0.209 | 0.2465 | us | at most 2 us | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | mode_change |
+| Battery current at 3.3 V and 27 C, TX mode and RX mode | 65.69 | 65.69 | 65.7 | uA | at most 120 uA | tt | extracted core and cells | battery |
+| Replica on-resistance after the logic's trim at 25 C, against target | 1.637 | 3.522 | 3.522 | % | -10 to 10 % | ff_hot, ss_cold, tt | extracted core and cells | trim |
+| Replica on-resistance after trim at 25 C, fixed-seed mismatch run | -0.4478 | 3.095 | 4.778 | % | -10 to 10 % | tt; 30 mismatch samples | extracted core and cells | trim |
+| Phase margin of the gate-bias Miller buffer, at its lightest and heaviest load | 81.54 | 95.88 | 98.54 | deg | at least 60 deg | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | buffer_loop |
+| Whole circuit: trims itself, switches, and passes 2 GHz on the selected path in each mode | 1.018 | 1.019 | 1.019 | dB | at most 2 dB | tt | extracted core and cells | system |
+| Whole circuit at every corner: selected-path loss in each mode | 0.9372 | 1.019 | 1.273 | dB | at most 2 dB | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | system |
+| Model insertion loss at 2 GHz against the transistors at the same corner | 0.0041 | 0.0042 | 0.0046 | dB | at most 0.2 dB | ff_hot, ss_cold, ss_hot, tt | model against the extracted core and cells | model |
 | Trim logic: self-checking bench around the model, failures | 0 | 0 | 0 |  | at most 0 | tt | RTL | logic_sim |
 | Trim logic: outputs unknown after reset | 0 | 0 | 0 |  | at most 0 | tt | RTL | logic_sim |
 | Trim logic after the stock flow: worst setup slack, slow and fast corners | 77.08 | 77.08 | 77.08 | ns | at least 0 ns | tt | routed netlist | logic_flow |
 | Trim logic after the stock flow: worst hold slack, slow and fast corners | 0.125 | 0.125 | 0.125 | ns | at least 0 ns | tt | routed netlist | logic_flow |
 | Trim logic after the stock flow: routing and DRC violations | 0 | 0 | 0 |  | at most 0 | tt | routed netlist | logic_flow |
-| Series arm: codes to spare below its 7.5 ohm landing code | 4 | 8 | 12 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
-| Series arm: codes to spare above its 7.5 ohm landing code | 3 | 7 | 11 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
-| Trim with IREP open ends with trim_fail = 1 | 1 | 1 | 1 |  | at least 1 | tt | extracted core | trim_open |
-| IREP forced at 8 V compliance before VBAT: largest replica device Vds | 0.8691 | 0.8691 | 0.8691 | V | at most 1.98 V | tt | extracted core | irep_first |
-| IREP forced at 8 V compliance before VBAT: comparator input gate voltage | 3.052 | 3.052 | 3.052 | V | at most 5.5 V | tt | extracted core | irep_first |
-| VG_ON step against 40 mV, worst of codes 0 to 15, through dac4 and gbias_buf | 0.05349 | 0.05961 | 0.06737 | mV | at most 5 mV | ff_hot, ss_cold, ss_hot, tt | schematic | vg_code |
-| VG_ON's peak over 25 us or more after power-up (code 15 and the landing code) and after a code step from 0 to 15, against the nfet_01v8 gate rating | 1.398 | 1.658 | 1.799 | V | at most 1.98 V | ff_hot, ss_cold, ss_hot, tt | schematic | vg_settle |
+| Series arm: codes to spare below its 7.5 ohm landing code | 5 | 9 | 13 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
+| Series arm: codes to spare above its 7.5 ohm landing code | 2 | 6 | 10 |  | at least 1 | ff_hot, ss_cold, tt | schematic arm | arm |
+| Trim with IREP open ends with trim_fail = 1 | 1 | 1 | 1 |  | at least 1 | tt | extracted core and cells | trim_open |
+| IREP forced at 8 V compliance before VBAT: largest replica device Vds | 0.8691 | 0.8691 | 0.8691 | V | at most 1.98 V | tt | extracted core and cells | irep_first |
+| IREP forced at 8 V compliance before VBAT: comparator input gate voltage | 3.05 | 3.05 | 3.05 | V | at most 5.5 V | tt | extracted core and cells | irep_first |
+| VG_ON step against 40 mV, worst of codes 0 to 15, through dac4 and gbias_buf | 0.0503 | 0.05883 | 0.06575 | mV | at most 5 mV | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | vg_code |
+| VG_ON's peak over 25 us or more after power-up (code 15 and the landing code) and after a code step from 0 to 15, against the nfet_01v8 gate rating | 1.398 | 1.658 | 1.802 | V | at most 1.98 V | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | vg_settle |
+| VDIG at 0 V with VBAT, VREF and IBIAS up: highest voltage on any of the four gate lines | 0.03043 | 0.04448 | 0.08181 | V | at most 0.3 V | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | vdig_off |
 | ANT's voltage at the 1 kV HBM peak (0.67 A) each way, against the arms' gate-oxide limit: margin | 0.214 | 0.5273 | 1.454 | V | at least 0 V | ff_hot, ss_cold, ss_hot, tt | schematic strings, kit ESD cards | esd |
-| Whole circuit: VG_ON within 2 mV of its settled value over each 2 GHz window, TX and RX mode | 0.08 | 0.095 | 0.11 | mV | at most 2 mV | ff_hot, ss_cold, ss_hot, tt | extracted core | system |
-| Drawn core: strap and via resistance in the simulated ANT-to-TX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
-| Drawn core: strap and via resistance in the simulated ANT-to-RX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | rf |
-| Drawn core: TX-mode ANT-to-TX loss against RX-mode ANT-to-RX loss, 2 GHz | 8.662e-05 | 8.662e-05 | 8.662e-05 | dB | at most 0.05 dB | tt | extracted core | rf |
-| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: largest | 27.48 | - | 27.56 | % | at most 30 % | ff_hot, ss_cold | extracted core | compression |
-| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: smallest | 23.75 | - | 24.22 | % | at least 20 % | ff_hot, ss_cold | extracted core | compression |
-| Trim comparator input offset, 3 sigma over the fixed-seed mismatch run (the plan's budget) | -1.689 | 0.1465 | 1.982 | mV | at most 3 mV | tt; mean and 3 sigma over 30 mismatch samples | extracted core | model_spread |
+| Whole circuit: VG_ON within 2 mV of its settled value over each 2 GHz window, TX and RX mode | 0.08 | 0.09 | 0.1 | mV | at most 2 mV | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | system |
+| Drawn core: strap and via resistance in the simulated ANT-to-TX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | rf |
+| Drawn core: strap and via resistance in the simulated ANT-to-RX path, against its 1.2 ohm budget (at least 0.1 ohm shows it is carried) | 0.7031 | 0.7031 | 0.7031 | ohm | 0.1 to 1.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | rf |
+| Drawn core: TX-mode ANT-to-TX loss against RX-mode ANT-to-RX loss, 2 GHz | 8.161e-05 | 8.161e-05 | 8.161e-05 | dB | at most 0.05 dB | tt | extracted core and cells | rf |
+| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: largest | 27.35 | - | 27.56 | % | at most 30 % | ff_hot, ss_cold | extracted core and cells | compression |
+| Each off device's peak Vds at +10 dBm as a share of its stack's peak swing: smallest | 23.77 | - | 24.21 | % | at least 20 % | ff_hot, ss_cold | extracted core and cells | compression |
+| Largest voltage between any two of drain, gate, source and body of any arm device at the rated +16 dBm input, TX mode | 1.506 | 1.641 | 1.781 | V | at most 1.98 V | ff_hot, ss_cold, ss_hot, tt | extracted core and cells | compression |
+| Trim comparator input offset, 3 sigma over the fixed-seed mismatch run (the plan's budget) | -2.37 | -0.3726 | 1.625 | mV | at most 3 mV | tt; mean and 3 sigma over 30 mismatch samples | extracted core and cells | model_spread |
 | Drawn core: ANT-to-TX on-resistance at VG 1.8 V, straps and vias included | 6.353 | 7.043 | 9.098 | ohm | at most 12.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | core_ron |
 | Drawn core: ANT-to-RX on-resistance at VG 1.8 V, straps and vias included | 6.353 | 7.043 | 9.098 | ohm | at most 12.2 ohm | ff_hot, ss_cold, ss_hot, tt | extracted core | core_ron |
+| Drawn dac4: VTAP within 1 mV of its final value after a code step from 0 to 15, loaded by gbias_buf's input pair | 248.3 | 267 | 948.8 | ns | at most 1000 ns | ff_hot, ss_cold, ss_hot, tt | extracted cell | dac4_settle |
+| Drawn buffer alone: loop phase margin with C_DEC and two charged gate lines as its load, codes 0 and 15 | 92.9 | 95.54 | 97.72 | deg | at least 60 deg | ff_hot, ss_cold, ss_hot, tt | extracted cell | gbias_buf_loop |
+| Drawn comparator: input step to OUT at VDIG/2, 5 mV of overdrive, both directions | 369.8 | 488.9 | 624 | ns | at most 1000 ns | ff_hot, ss_cold, ss_hot, tt | extracted cell | comparator_delay |
+| Drawn gate driver: time with TXS and RXS both above 0.3 V, at each TXEN edge, arms as load | 0 | 0 | 0 | ns | at most 0 ns | ff_hot, ss_cold, ss_hot, tt | extracted cell | gate_drv_overlap |
 <!-- figures: end -->
 
 ## Against frequency and code (model)
@@ -196,10 +205,10 @@ The input 1 dB compression point is the measured point of a transient sweep from
 dBm at 2 GHz on the extracted core and cells (bench compression), not an extrapolation. It
 lies above the absolute maximum RF input of +16 dBm, and is given as the switch's linearity,
 not as a level at which it may be run: at P1dB the on TX series device's gate-to-body voltage
-reaches 2.01 to 2.02 V at ss (1.73 V at ff_hot) against its 1.98 V rating, where at +16 dBm
+reaches 2.01 to 2.02 V at ss (1.72 V at ff_hot) against its 1.98 V rating, where at +16 dBm
 the largest voltage between any two terminals of any arm device is 1.51 to 1.78 V. At every corner
 the ground ESD string at ANT sets it: at the P1dB level it carries 44 to 75 mA peak, against
-0.4 to 5.5 mA in the off stacks (peak_*_ma_at_p1db of the CI run of 54e1995). The second harmonic at +5 dBm is the
+0.4 to 5.5 mA in the off stacks (peak_*_ma_at_p1db). The second harmonic at +5 dBm is the
 specification's stretch row.
 
 ## Mode change
@@ -225,8 +234,8 @@ by nothing at the other corners (bench vg_settle, row vg_on_power_up_peak).
 
 While VDIG is absent or below about 1 V, a sense on VBAT pulls VG_ON to VSS and a pull-down
 on each gate line holds every line low, so the switch is all-off, not all-on, before the
-digital supply is up (bench vdig_off, row lines_low_without_vdig: 0.084 V at most on any
-line; 69 to 72 uA from VBAT in that state).
+digital supply is up (bench vdig_off, row lines_low_without_vdig: 0.082 V at most on any
+line, 0.082 V on VG_ON; 69 to 72 uA from VBAT in that state).
 
 ## Trim
 

@@ -69,23 +69,23 @@ dac4, gbias_buf, comparator and gate_drv are each drawn by a script of their own
 (layout/NAME.tcl) and checked by a configuration of their own (signoff/NAME.toml: drc, lvs,
 extraction and one row on the cell alone); signoff/siatra.toml gives each a layout key, so
 every bench simulates Magic's extraction of all four beside the drawn core. Unless a line
-says otherwise, the figures below come from one whole `signoff run signoff/siatra.toml` on
-the tree with the four cells drawn (SIGNOFF PASS, 33 of 33 rows, 3 of 3 faults), from the
-extracted core and cells.
+says otherwise, the figures below come from the whole `signoff run` of each configuration
+that `.ci/run` made on a clean clone of commit 0114e2c (SIGNOFF PASS for all six;
+signoff/siatra.toml 33 of 33 rows and 3 of 3 faults), from the extracted core and cells.
 
 | finding | what shows it | result |
 |---|---|---|
-| DR-18 the P1dB sits at the devices' ratings, and no input power is rated | compression prints the largest voltage between any two of drain, gate, source and body of all sixteen arm devices (term_max_rated_v at +16 dBm, term_max_p1db_v at the measured P1dB, interpolated between the two levels around it) and names the device and pair; row terminal_voltage_rated_input; the datasheet's absolute maximum ratings | at +16 dBm: 1.64 V (tt), 1.78 V (ss_cold, ss_hot), 1.51 V (ff_hot), each the on TX series device at the TX end, gate to body; at P1dB: 1.85, 2.01, 2.02 and 1.73 V, so the P1dB of +22.9 to +24.7 dBm lies above the rating and is labelled so. Only a 50 ohm load was simulated; the 3:1 VSWR case was not run |
-| DR-20 benches probed inside the cells that are now drawn | tests/test_bench_probes.py resolves every hierarchical name in every deck through siatra_top to its cell and fails on one inside a cell that is simulated from a layout, unless the cell's own extraction keeps it (the core's does); a planted deck (tests/cases/probes/inner_probe.sp) is caught. gbias_buf has an FB port that siatra_top ties to VG_ON; buffer_loop opens that wire with a series source, with its loaded loop checked equal to siatra_top's wiring by the same test | buffer_loop on the drawn buffer, IBIAS 0.7 to 1.3 uA, codes 0 and 15, lines charged and idle: 91.5 deg at least at tt (0.30 to 0.57 MHz), 75.7 deg at ss_cold, 90.7 deg at ss_hot, 90.9 deg at ff_hot (82.2 deg at ss_cold on the schematic buffer). vg_code no longer prints the input pair's tail Vds (an inner net): a starved tail at ss_cold would show in the step error that row vg_on_step_error holds at every corner (0.066 mV at worst). irep_first reads the comparator's gates at its two inputs (V_REP drives one side's gates directly; VTRIM reaches the other's through a series resistor into no DC load), against ground and their n-well: 3.05 V at tt, as before; the gate-to-source term left with the tail, which lies between VSS and VBAT |
+| DR-18 the P1dB sits at the devices' ratings, and no input power is rated | compression prints the largest voltage between any two of drain, gate, source and body of all sixteen arm devices (term_max_rated_v at +16 dBm, term_max_p1db_v at the measured P1dB, interpolated between the two levels around it) and names the device and pair; row terminal_voltage_rated_input; the datasheet's absolute maximum ratings | at +16 dBm: 1.64 V (tt), 1.78 V (ss_cold, ss_hot), 1.51 V (ff_hot), each the on TX series device at the TX end, gate to body; at P1dB: 1.85, 2.01, 2.02 and 1.72 V, so the P1dB of +22.9 to +24.7 dBm lies above the rating and is labelled so. Only a 50 ohm load was simulated; the 3:1 VSWR case was not run |
+| DR-20 benches probed inside the cells that are now drawn | tests/test_bench_probes.py resolves every hierarchical name in every deck through siatra_top to its cell and fails on one inside a cell that is simulated from a layout, unless the cell's own extraction keeps it (the core's does); a planted deck (tests/cases/probes/inner_probe.sp) is caught. gbias_buf has an FB port that siatra_top ties to VG_ON; buffer_loop opens that wire with a series source, with its loaded loop checked equal to siatra_top's wiring by the same test | buffer_loop on the drawn buffer, IBIAS 0.7 to 1.3 uA, codes 0 and 15, lines charged and idle: 92.6 deg at least at tt (unity gain at 0.30 to 0.57 MHz), 81.5 deg at ss_cold, 91.7 deg at ss_hot, 91.9 deg at ff_hot (82.2 deg at ss_cold on the schematic buffer). vg_code no longer prints the input pair's tail Vds (an inner net): a starved tail at ss_cold would show in the step error that row vg_on_step_error holds at every corner (0.066 mV at worst). irep_first reads the comparator's gates at its two inputs (V_REP drives one side's gates directly; VTRIM reaches the other's through a series resistor into no DC load), against ground and their n-well: 3.05 V at tt, as before; the gate-to-source term left with the tail, which lies between VSS and VBAT |
 | DR-21 the planted circuit slips stopped reaching the simulation | both patches now change the drawing (one entry of the script's length or device table) and the schematic alike, and build with `make netlist cells`; lvs of the patched cell still matches, since lvs does not compare resistor bodies and the short device is drawn short | the faults check catches both on the drawn cells: dac4_unit_twice_long by vg_on_step_error, comparator_input_short_l by replica_ron. On a patched copy at tt (benches model and trim): the comparator slip moves the model's landing code and its loss at that code (table below) |
-| DR-23 with VDIG absent every arm is on | a VDIG sense in gbias_buf (nfet_g5v0d10v5 gate on VDIG against a 2 uA pull-up from VBAT) raises OFF while VDIG is below about 1 V; OFF pulls VG_ON to VSS and turns on a thick-gate pull-down on each of the four lines in gate_drv. Bench vdig_off: VBAT, VREF and IBIAS ramp up with VDIG at 0 V, then VDIG comes up at 14 us; row lines_low_without_vdig | highest line 0.084 V (tt), 0.077 (ss_cold), 0.067 (ss_hot), 0.076 V (ff_hot) against 0.3 V, VG_ON at most 0.084 V; battery current in that state 70.6 uA at tt (68.9 to 72.4 uA over the corners), most of it the output stage's 48 uA pull-up into the pull-down. Once VDIG is up VG_ON returns to 1.797 V at code 15 and the TX lines follow it |
+| DR-23 with VDIG absent every arm is on | a VDIG sense in gbias_buf (nfet_g5v0d10v5 gate on VDIG against a 2 uA pull-up from VBAT) raises OFF while VDIG is below about 1 V; OFF pulls VG_ON to VSS and turns on a thick-gate pull-down on each of the four lines in gate_drv. Bench vdig_off: VBAT, VREF and IBIAS ramp up with VDIG at 0 V, then VDIG comes up at 14 us; row lines_low_without_vdig | highest line 0.082 V (tt), 0.074 (ss_cold), 0.065 (ss_hot), 0.075 V (ff_hot) against 0.3 V, VG_ON at most 0.082 V; battery current in that state 70.6 uA at tt (68.9 to 72.4 uA over the corners), most of it the output stage's 48 uA pull-up into the pull-down. Once VDIG is up VG_ON returns to 1.797 V at code 15 and the TX lines follow it |
 
 Each cell's own row, from its own configuration's run (extracted cell alone):
 
 | cell | drawn for | row on the cell alone | result |
 |---|---|---|---|
 | dac4 | 62 equal straight strips (Ru1 to Ru60 and a dummy on VSS at each end), each tap brought out on one metal3 strap of equal length to a tree column under it | tap within 1 mV after a code step from 0 to 15, at most 1000 ns | 267 ns (tt), 949 ns (ss_cold), 333 ns (ss_hot), 248 ns (ff_hot); at ss_cold the tree's four transmission gates in series barely conduct at 0.9 V with VDIG at 1.62 V, so the row uses 95% of its limit |
-| gbias_buf | input pair A B B A between two dummies; R1 and R2 as eight 50 um units each, interleaved between two dummies; the Miller capacitor as four 30 um units | loop phase margin with C_DEC and two charged gate lines, codes 0 and 15, at least 60 deg | 90.4 deg at worst |
+| gbias_buf | input pair A B B A between two dummies; R1 and R2 as eight 50 um units each, interleaved between two dummies; the Miller capacitor as four 30 um units | loop phase margin with C_DEC and two charged gate lines, codes 0 and 15, at least 60 deg | 92.9 deg at worst (ss_hot) |
 | comparator | input pair common-centroid (A B B A over B A A B) with dummies, V_REP and VTRIM gate tracks of equal length; the mirror load interleaved | decision delay at 5 mV of overdrive, both ways, at most 1000 ns | 624 ns at worst (ss_hot, OUT rising); with the first cut's 4 uA tail it was 1062 ns, so the tail went to 8 uA |
 | gate_drv | four identical lines, each with its OFF pull-down beside it; the two delay elements mirrored | time with both series lines above 0.3 V, both edges, at most 0 ns | 0 ns; the gap is 77 ns (ff_hot) to 132 ns (ss_cold) |
 
