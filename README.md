@@ -105,6 +105,9 @@ datasheet's table.
 | tests | 263 passed | `python3 -m pytest -q tests` |
 | CI time | 763 s on 8 cores | the whole `.ci/run` |
 
+A clean clone of the next commit, 486ef15, which changes documents only, passed the same way
+(six times SIGNOFF PASS, 263 tests) in 893 s, with `make crossings` running beside it.
+
 signoff/pending holds lines of the plan's budget that the design misses while every row
 holds, the ESD row still judged on schematic strings, and the parts of the plan not built
 yet (siatra_top drawn, the low-band SP3T, the model's repairs).

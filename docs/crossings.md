@@ -94,3 +94,28 @@ build/crossings_rf`, in 21 s. Every row that rf holds was met.
 ## Not run
 
 - compression, system, esd and the mismatch run were not part of the set.
+
+## Third run, on the drawn bias and control cells
+
+With dac4, gbias_buf, comparator and gate_drv drawn, `make crossings` (no flags: the drawn
+core and the four drawn cells, extracted) ran the same eight benches at the five crossings
+once more, at commit 486ef15, in about 9 minutes beside a CI run. Every row was met. The
+worst of each row, from build/crossings/spec/table.md:
+
+| row | worst | at | limit |
+|---|---|---|---|
+| insertion_loss | 1.256 dB | xf_hot_2v5 | at most 1.5 |
+| isolation | 33.82 dB | xf_rc_high | at least 30 |
+| switching_time | 0.292 us | xf_rc_high | at most 2 |
+| battery_current | 67.8 uA | xs_cold_3v6 | 120 at tt only |
+| replica_ron | +2.70% | xs_rc_low | within 10 |
+| buffer_phase_margin | 78.5 deg | xs_rc_low | at least 60 |
+| arm_codes_below, arm_codes_above | 5, 2 | xf_hot_2v5, xs_cold_2v5 | at least 1 |
+| vg_on_step_error | 0.071 mV | xs_rc_low | at most 5 |
+| vg_on_power_up_peak | 1.809 V | xs_rc_low | at most 1.98 |
+| wire_r_ant_tx, wire_r_ant_rx | 0.703 ohm | every crossing | 0.1 to 1.2 |
+| matched_paths | 0.0001 dB | xf_rc_high | at most 0.05 |
+
+At xs_rc_low VG_ON rises 12 mV above its settled value at code 15 (1.809 against 1.797 V),
+against 7 mV on the schematic buffer, 171 mV under the gate rating. vg_code no longer prints
+the tail's Vds, which is an inner net of the drawn buffer.
