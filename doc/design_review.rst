@@ -5,8 +5,8 @@ The plan was reviewed twice before design by reading and hand calculation, the f
 circuit once more at the schematic level (DR-12 to DR-17), and the landed macro with the
 plan's phases 4 and 5 once more (DR-18 to DR-26; DR-19, DR-22 and DR-24 to DR-26 belong to
 parts not built yet and stand in signoff/pending). Each case
-below failed the plan as first written; the fix was made in the plan or the design,
-and no limit was eased. The results of the tests named here are in docs/review.md.
+below failed the plan as first written, or the documents (the last row); the fix was made in
+the plan, the design or the documents, and no limit was eased. The results of the tests named here are in docs/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +108,7 @@ and no limit was eased. The results of the tests named here are in docs/review.m
      - high
      - a VDIG sense on VBAT in gbias_buf that pulls VG_ON to VSS and turns on a pull-down on each line in gate_drv
      - bench vdig_off; row lines_low_without_vdig
+   * - Documents: off-device swing shares read at 12.5 ps, 150 ns into +10 dBm; all-off claimed through a fast VDIG loss
+     - medium
+     - both stated as failing in README and datasheet
+     - whole-macro runs outside the benches, in the commit message

@@ -8,7 +8,8 @@ from -40 to 105 C on a 2.5 to 3.6 V battery rail.
 
 Each arm of the series-shunt SPDT is a stack of four nfet_01v8 in deep n-well. Gates
 and bodies are fed through res_high_po resistors, and cap_mim_m3_1 feed-forward
-capacitors across each stack share the off-state swing evenly between its devices.
+capacitors across each stack divide the fundamental of the off-state swing evenly between
+its devices.
 A 4-bit resistor-string DAC and a two-stage Miller buffer set the on-gate voltage
 VG_ON from 1.2 to 1.8 V in 40 mV steps; inverter gate drivers behind a non-overlap
 stage switch the arms. A scaled replica arm with a continuous-time comparator lets the
@@ -83,7 +84,7 @@ The project's own rows, each a case of the design reviews:
 | ANT at the 1 kV HBM peak (0.67 A) each way, margin to the arms' oxide limit | at least 0 V | 0.21 V (0.21 to 1.45) | ss_cold | schematic strings, kit ESD cards | esd |
 | strap and via resistance, ANT to TX and ANT to RX | 0.1 to 1.2 ohm | 0.703 ohm each | every corner | extracted | rf |
 | TX-mode and RX-mode path losses against each other | at most 0.05 dB | 0.0001 dB | tt | extracted | rf |
-| each off device's share of its stack's swing at +10 dBm | 20 to 30% | 23.8 to 27.6% | ss_cold, ff_hot | extracted | compression |
+| each off device's share of its stack's swing, read with 12.5 ps steps 150 ns into the +10 dBm level | 20 to 30% | passes as read, but this is not the share at +10 dBm: with finer steps or with +10 dBm held the outer devices take more than 30% of the stack's peak swing (failing), because the off stack's inner nodes settle below ground | ss_cold, ff_hot | extracted | compression |
 | trim comparator input offset, 3 sigma about the mean over 30 mismatch samples, 25 C (the plan's budget) | at most 3 mV | 1.62 mV (mean -0.37 mV) | tt | extracted | model_spread |
 | drawn core alone: ANT to TX and ANT to RX on-resistance at VG 1.8 V (signoff/siatra_core.toml) | at most 12.2 ohm | 9.10 ohm (6.35 to 9.10) | ss_hot | extracted core | core_ron |
 | drawn dac4 alone: tap within 1 mV after a code step from 0 to 15 (signoff/dac4.toml) | at most 1000 ns | 949 ns (248 to 949) | ss_cold | extracted cell | dac4_settle |

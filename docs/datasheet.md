@@ -3,10 +3,10 @@
 siatra connects one antenna port (ANT) to the on-chip transmit driver (TX) or to the LNA (RX)
 of a cellular-IoT transceiver, on SKY130. Each of its four arms is a stack of four nfet_01v8
 in deep n-well with feed-forward cap_mim_m3_1 capacitors across the stack, so an off stack
-shares the antenna's swing evenly between its devices. A production trim at 25 C sets the
-arms' on-gate voltage so that a scaled replica arm reads its target resistance; the trim
-takes out process and supply, and the insertion loss stays at most 1.5 dB at 2 GHz from -40
-to 105 C on a 2.5 to 3.6 V battery rail.
+divides the fundamental of the antenna's swing evenly between its devices. A production trim
+at 25 C sets the arms' on-gate voltage so that a scaled replica arm reads its target
+resistance; the trim takes out process and supply, and the insertion loss stays at most
+1.5 dB at 2 GHz from -40 to 105 C on a 2.5 to 3.6 V battery rail.
 
 - Insertion loss 0.9 to 1.25 dB at 2 GHz after trim, isolation at least 34 dB (extracted core)
 - Input 1 dB compression +22.9 dBm or more, TX mode (measured point, above the +16 dBm
@@ -171,6 +171,11 @@ Figures of one whole `signoff run` of each configuration, made by `.ci/run` on a
 | Drawn gate driver: time with TXS and RXS both above 0.3 V, at each TXEN edge, arms as load | 0 | 0 | 0 | ns | at most 0 ns | ff_hot, ss_cold, ss_hot, tt | extracted cell | gate_drv_overlap |
 <!-- figures: end -->
 
+The two rows of each off device's peak Vds as a share of its stack's peak swing are read
+with 12.5 ps steps 150 ns into the +10 dBm level, and their figures are not the share at
+that level. With finer steps or with +10 dBm held, the outer devices take more than 30% of
+the stack's peak swing (failing), because the off stack's inner nodes settle below ground.
+
 ## Against frequency and code (model)
 
 ![Insertion loss, isolation and return loss against frequency, model with extracted points](model_rf.png)
@@ -232,10 +237,12 @@ buffer slews at about 0.5 V/us and approaches each code from below at power-up a
 step; the drawn buffer passes its settled value by at most 4 mV, at code 15 at ss_cold, and
 by nothing at the other corners (bench vg_settle, row vg_on_power_up_peak).
 
-While VDIG is absent or below about 1 V, a sense on VBAT pulls VG_ON to VSS and a pull-down
-on each gate line holds every line low, so the switch is all-off, not all-on, before the
-digital supply is up (bench vdig_off, row lines_low_without_vdig: 0.082 V at most on any
-line, 0.082 V on VG_ON; 69 to 72 uA from VBAT in that state).
+With VDIG at 0 V from power-up, a sense on VBAT pulls VG_ON to VSS and a pull-down on each
+gate line holds every line low, so the switch is all-off, not all-on, before the digital
+supply is up (bench vdig_off, row lines_low_without_vdig: 0.082 V at most on any line, 0.082 V
+on VG_ON; 69 to 72 uA from VBAT in that state). A fast loss of VDIG while VBAT is up (a fall
+within 0.1 us) is failing: both series lines follow VG_ON up together for a short time, so
+ANT is joined to TX and RX at once, before the sense pulls VG_ON down.
 
 ## Trim
 
