@@ -6,7 +6,8 @@ circuit once more at the schematic level (DR-12 to DR-17), and the landed macro 
 plan's phases 4 and 5 once more (DR-18 to DR-26; DR-19, DR-22 and DR-24 to DR-26 belong to
 parts not built yet and stand in signoff/pending). Each case
 below failed the plan as first written, or the documents (the last row); the fix was made in
-the plan, the design or the documents, and no limit was eased. The results of the tests named here are in docs/review.md.
+the plan, the design or the documents, and no limit was eased. The results of the tests
+named here are in docs/review.md.
 
 .. list-table::
    :header-rows: 1

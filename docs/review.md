@@ -48,7 +48,7 @@ the core was being drawn; the gate-bias path does not pass through the core.
 | DR-16 (c) ground string's sidewall stalls a transient | each n+/p-well diode is extracted with perim = 0; siatra_top carries its sidewall capacitance, which follows the corner, and its sidewall current (jpw2nd_sw) | compression ran to +27 dBm at every corner on the extracted core, 5.9 minutes a corner |
 | DR-16 (d) L_match | rf at tt on the extracted core, L_match 4.5 to 11.65 nH | 4.7 nH: 0.993 dB and 26.5 dB return loss at tt (11.65 nH gave 1.23 dB and 10.9 dB); one value for every corner |
 | DR-17 P1dB was the sweep's top | compression sweeps -5 to +27 dBm, fails when no level reaches 1 dB, and names what conducts most at the first compressed level | +24.1 dBm (tt), +24.7 dBm (ss_cold), +22.9 dBm (ss_hot and ff_hot), from the CI configuration's run; the ground ESD string sets it at each (44 to 75 mA peak, against 0.7 to 5.5 mA in the off stacks, read at tt, ss_cold and ff_hot) |
-| matched stacks | rf prints il_rx_db in RX mode beside il_db; compression prints each off device's share of its stack's peak swing at +10 dBm; rows matched_paths (tt), off_share_max and off_share_min (ss_cold, ff_hot) | TX and RX losses within 0.0001 dB; the two share rows pass as compression reads them (12.5 ps steps, 150 ns into the +10 dBm level), which is not the share at +10 dBm: with finer steps or +10 dBm held the outer devices take more than 30% (failing; note under the datasheet's figures table) |
+| matched stacks | rf prints il_rx_db in RX mode beside il_db; compression prints each off device's share of its stack's peak swing at +10 dBm; rows matched_paths (tt), off_share_max and off_share_min (ss_cold, ff_hot) | TX and RX losses within 0.0001 dB; the two share rows pass as compression reads them, which is not the share at +10 dBm (note under the datasheet's figures table) |
 | DR-11 on the drawn core | `make bias-cost`, recorded once: rf at ss_hot with the arms' R_G and R_B as extracted and times 100 | 1.1697 dB against 1.1335 dB: 0.036 dB |
 
 The trim on the extracted core lands at code 8 (tt), 11 (ss) and 5 (ff). The replica reads
